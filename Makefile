@@ -11,9 +11,9 @@ CELLS     := $(basename $(notdir $(wildcard xschem/ilosa_*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -44,9 +44,46 @@ build/rtl/ilosa_ncf.vvp: $(RTL)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
+# Every configuration is run, the drawn blocks first because they are short,
+# and the target fails if any verdict does.
+CONFIGS   := signoff/ilosa_ota1.toml signoff/ilosa_int1.toml signoff/ilosa.toml
+
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/ilosa.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Each block's shortest bench at the two corner crossings, outside CI.
+# Results land in build/crossings/BENCH/spec/table.md.
+CROSSING_BENCHES := ota1_ac ota2_ac int1_settle int3_settle flash noise bias_start
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner cross_cold,cross_hot \
+	    --samples 0 --out build/crossings/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# Magic draws each cell from its script. The GDS then gets the EXTBlock that
+# Magic leaves out of rppd.
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUTS    := build/layout/ilosa_ota1.gds build/layout/ilosa_int1.gds
+
+.PHONY: layout
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/ilosa_draw.tcl layout/extblock.py
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/layout/ilosa_int1.gds: build/layout/ilosa_ota1.gds

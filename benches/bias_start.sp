@@ -33,10 +33,11 @@ vm3 IBA3 IB3 0
 vm4 IBA4 IB4 0
 xota1 VDDA 0 IBA1 VCM VCM OUT1P OUT1N CM1 CM1 ilosa_ota1
 xota2 VDDA 0 IBA2 VCM VCM OUT2P OUT2N CM2 CM2 ilosa_ota2
-xota3 VDDA 0 IBA3 VCM VCM OUT3P OUT3N CM3 CM3 ilosa_ota2
-xota4 VDDA 0 IBA4 VCM VCM OUT4P OUT4N CM4 CM4 ilosa_ota2
+xota3 VDDA 0 IBA3 VCM VCM OUT3P OUT3N CM3 CM3 ilosa_ota3
+xota4 VDDA 0 IBA4 VCM VCM OUT4P OUT4N CM4 CM4 ilosa_ota3
 
 .control
+set num_threads=1
 save i(vm1) i(vm2) i(vm3) i(vm4) i(vmbias) v(VDDA)
 tran 20n $&tstop
 

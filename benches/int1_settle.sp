@@ -33,10 +33,17 @@ vrefn REFNS 0 1.15
 rrefn REFNS REFN 50
 xvcm  REFP REFN 0 VCM ilosa_vcm
 
-* IB3 and IB4 feed stage 2 in the macro; here they sink into stand-in loads
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
-rib3  VDDA IB3 200k
-rib4  VDDA IB4 400k
+
+* Stage-2 opamps as the loads of IB3 and IB4. They idle with their inputs
+* at VCM and their common-mode input at its own reference, so only the
+* bias currents and the shared mirror matter here.
+xota3 VDDA 0 IB3 VCM VCM X3P X3N CMR3 CMR3 ilosa_ota2
+xci3p X3P VCM cap_cmim w=56.6u l=56.6u
+xci3n X3N VCM cap_cmim w=56.6u l=56.6u
+xota4 VDDA 0 IB4 VCM VCM X4P X4N CMR4 CMR4 ilosa_ota2
+xci4p X4P VCM cap_cmim w=28.3u l=28.3u
+xci4n X4N VCM cap_cmim w=28.3u l=28.3u
 
 * ----------------------------------------------------------------------------
 * Clock, reset and phases
@@ -46,7 +53,7 @@ rclk  CLKS  CLK 50
 vrstn RSTNS 0 pwl(0 0 {tclk0 + nrst*tclk + 20n} 0 {tclk0 + nrst*tclk + 20n + tedge} {vddd})
 rrstn RSTNS RST_N 50
 
-xphases VDDA VDDD 0 CLK RST_N P1 P1B P1D P1DB P2 P2B P2D P2DB STB STBB RST RSTB
+xphases VDDA VDDD 0 CLK RST_N P1 P1D P1DB P2 P2B P2D STB RST RSTB
 + ilosa_phases
 
 * ----------------------------------------------------------------------------
@@ -60,22 +67,28 @@ rinp  INPS  INP 50
 vinn  INNS  0 pwl(0 1.65 {tstep - 40n} 1.65 {tstep - 40n + tedge} {1.65 - vinstep/2})
 rinn  INNS  INN 50
 
-* Y changes 10 ns after the phi1 edge, inside the comparator's valid window
-vy    YS    0 pulse(0 {vdd} {tclk0 + 10n} {tedge} {tedge} {tclk - tedge} {2*tclk})
-ry    YS    Y  50
-vyb   YBS   0 pulse({vdd} 0 {tclk0 + 10n} {tedge} {tedge} {tclk - tedge} {2*tclk})
-ryb   YBS   Y_B 50
+* The stage-1 comparator sees +0.2 V at even strobes and -0.2 V at odd
+* ones, so y1 = +1 in the measured period. Its inputs change 10 ns into
+* each phi2, as x2 would.
+vy1p  Y1PS  0 pulse({1.65 + 0.1} {1.65 - 0.1} {tclk0 + tclk/2 + 10n} {tedge} {tedge}
++ {tclk - tedge} {2*tclk})
+ry1p  Y1PS  Y1P 50
+vy1n  Y1NS  0 pulse({1.65 - 0.1} {1.65 + 0.1} {tclk0 + tclk/2 + 10n} {tedge} {tedge}
++ {tclk - tedge} {2*tclk})
+ry1n  Y1NS  Y1N 50
 
-xdacsel VDDA 0 P2D P2DB Y Y_B 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA
+xcmp1 VDDA 0 Y1P Y1N STB Y Y_B ilosa_cmp1
+
+xdacsel VDDA 0 P2D Y Y_B 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + YPB YP YNB YN TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6 ilosa_dacsel
 
 * ----------------------------------------------------------------------------
 * Devices under test
 * ----------------------------------------------------------------------------
-xdut  VDDA 0 IB1 VCM INP INN REFP REFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xdut  VDDA 0 IB1 VCM INP INN REFP REFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB X1P X1N ilosa_int1
-xload VDDA 0 IB2 VCM X1P X1N REFP REFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xload VDDA 0 IB2 VCM X1P X1N REFP REFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB X2P X2N ilosa_int2
 
 * The macro has no DC operating point (nodes held by capacitors only, and

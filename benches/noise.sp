@@ -37,13 +37,11 @@ xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
 * Every switch gate sits at a static rail, so the real switches are in their
 * on or off state of the chosen phase. y1 = +1 and the stage-2 code is 4.
 vg1   P1   0 {vp1}
-vg1b  P1B  0 {vp1b}
 vg1d  P1D  0 {vp1}
 vg1db P1DB 0 {vp1b}
 vg2   P2   0 {vp2}
 vg2b  P2B  0 {vp2b}
 vg2d  P2D  0 {vp2}
-vg2db P2DB 0 {vp2b}
 vypb  YPB  0 {vp2b}
 vyp   YP   0 {vp2}
 vynb  YNB  0 {vdd}
@@ -57,11 +55,11 @@ vtonb TONB 0 {vp2b}
 * ----------------------------------------------------------------------------
 * Integrators 1 to 3
 * ----------------------------------------------------------------------------
-xint1 VDDA 0 IB1 VCM INP INN REFP REFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint1 VDDA 0 IB1 VCM INP INN REFP REFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB X1P X1N ilosa_int1
-xint2 VDDA 0 IB2 VCM X1P X1N REFP REFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint2 VDDA 0 IB2 VCM X1P X1N REFP REFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB X2P X2N ilosa_int2
-xint3 VDDA 0 IB3 VCM X2P X2N VCM VCM REFP REFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint3 VDDA 0 IB3 VCM X2P X2N VCM VCM REFP REFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN
 + TONB TONB TONB TONB HI   HI   HI
 + TON  TON  TON  TON  0    0    0
@@ -93,25 +91,25 @@ xdc3 VCM X3P X3N xint3.sump xint3.sumn xint3.cmfb xint3.cmref dcpath
 + v(X1P)=1.65 v(X1N)=1.65 v(X2P)=1.65 v(X2N)=1.65 v(X3P)=1.65 v(X3N)=1.65
 + v(xint1.sump)=1.65 v(xint1.sumn)=1.65 v(xint1.cmfb)=0.78
 + v(xint2.sump)=1.65 v(xint2.sumn)=1.65 v(xint2.cmfb)=0.78
-+ v(xint3.sump)=1.65 v(xint3.sumn)=1.65 v(xint3.cmfb)=0.69
++ v(xint3.sump)=1.65 v(xint3.sumn)=1.65 v(xint3.cmfb)=0.72
 
 * ----------------------------------------------------------------------------
 * Sampled quantities
 * ----------------------------------------------------------------------------
 * Each is the noise charge left on the sampling capacitors when the phase
 * ends, as a differential voltage at its integrator's input. INT1: across
-* Cs1. INT2: Cs2 plus Cb2 (5 of 10 units) referred to x1. INT3: its 84 + 7 +
-* 56 input units and Cg referred to Ci3 (150 units), so in units of x3.
-* Cs1 is read at its inner plate node, behind the 55 mohm series resistor of
-* cap_cmim, whose own noise carries no charge and would grow without bound
-* with the integration limit.
-bn1 N1 0 v = v(xint1.xcsp1.1) - v(xint1.bsp) - v(xint1.xcsn1.1) + v(xint1.bsn)
+* Cs1. INT2: Cs2 plus Cb2 (3 of 6 units) referred to x1. INT3: its 125 + 47
+* + 56 input units and Cg referred to Ci3 (150 units), so in units of x3.
+* Cs1 is read at its plate nets, which the extracted INT1 keeps by label.
+* The 55 mohm series resistor of cap_cmim adds its own noise there, about
+* 0.3% of Cs1's kT/C up to the 10 GHz limit.
+bn1 N1 0 v = v(xint1.topp) - v(xint1.bsp) - v(xint1.topn) + v(xint1.bsn)
 bn2 N2 0 v = v(xint2.topp) - v(xint2.bsp) + 0.5*(v(xint2.topp) - v(xint2.bbp))
 + - v(xint2.topn) + v(xint2.bsn) - 0.5*(v(xint2.topn) - v(xint2.bbn))
-bn3p N3P 0 v = (84*(v(xint3.topp) - v(xint3.bxp)) + 7*(v(xint3.topp) - v(xint3.byp))
+bn3p N3P 0 v = (125*(v(xint3.topp) - v(xint3.bxp)) + 47*(v(xint3.topp) - v(xint3.byp))
 + + 8*(7*v(xint3.topp) - v(xint3.bd0p) - v(xint3.bd1p) - v(xint3.bd2p) - v(xint3.bd3p)
 + - v(xint3.bd4p) - v(xint3.bd5p) - v(xint3.bd6p)) + rg3*(v(xint3.topp) - v(xint3.bgp)))/150
-bn3n N3N 0 v = (84*(v(xint3.topn) - v(xint3.bxn)) + 7*(v(xint3.topn) - v(xint3.byn))
+bn3n N3N 0 v = (125*(v(xint3.topn) - v(xint3.bxn)) + 47*(v(xint3.topn) - v(xint3.byn))
 + + 8*(7*v(xint3.topn) - v(xint3.bd0n) - v(xint3.bd1n) - v(xint3.bd2n) - v(xint3.bd3n)
 + - v(xint3.bd4n) - v(xint3.bd5n) - v(xint3.bd6n)) + rg3*(v(xint3.topn) - v(xint3.bgn)))/150
 bn3 N3 0 v = v(N3P) - v(N3N)
@@ -122,11 +120,11 @@ bn3 N3 0 v = v(N3P) - v(N3N)
 vcs1 CU1 0 dc 0 ac 1
 xcs1 CU1 0 cap_cmim w=51.533u l=51.533u
 vcu2 CU2 0 dc 0 ac 1
-xcu2 CU2 0 cap_cmim w=19.894u l=19.894u
+xcu2 CU2 0 cap_cmim w=25.767u l=25.767u
 vcu3 CU3 0 dc 0 ac 1
-xcu3 CU3 0 cap_cmim w=6.426u l=6.426u
+xcu3 CU3 0 cap_cmim w=4.566u l=4.566u
 vcg3 CG3 0 dc 0 ac 1
-xcg3 CG3 0 cap_cmim w=12.168u l=12.168u
+xcg3 CG3 0 cap_cmim w=8.626u l=8.626u
 
 * A plain resistor gives kT from its own noise, and an rppd of the bias
 * size shows that the kit resistor is noisy in .noise.
@@ -136,6 +134,7 @@ irp  0 RP dc 10u ac 1
 xrp  RP 0 0 rppd w=1u l=72u m=1 b=0
 
 .control
+set num_threads=1
 
 * ----------------------------------------------------------------------------
 * Capacitors, kT and the rppd check
@@ -146,10 +145,10 @@ let cs1  = -imag(i(vcs1))/w
 let cu2  = -imag(i(vcu2))/w
 let cu3  = -imag(i(vcu3))/w
 let cg3  = -imag(i(vcg3))/w
-let cs2  = 10*cu2
-let cb2  = 5*cu2
+let cs2  = 6*cu2
+let cb2  = 3*cu2
 let ci3  = 150*cu3
-let cin3 = 147*cu3 + cg3
+let cin3 = 228*cu3 + cg3
 let ratio_g3 = cg3/cu3
 alterparam rg3 = $&ratio_g3
 set cs1 = $&cs1
@@ -203,8 +202,8 @@ set s3_phi1 = $&s3_phi1
 * Input referral and budget
 * ----------------------------------------------------------------------------
 * INT2 is referred through 1/a1^2 = 25 (Ci1/Cs1 units) with first-order
-* shaping, INT3 through 21.3 with second-order shaping. The weights are the
-* in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
+* shaping, INT3 through 1/(a1*a2*Cx2/Ci3) = 16 with second-order shaping.
+* The weights are the in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
 let fs    = 6.4e6
 let osr   = 16
 let fband = fs/(2*osr)
@@ -226,7 +225,7 @@ let x  = 2*pi*fband/fs
 let w1 = 2 - 2*sin(x)/x
 let w2 = 6 - 8*sin(x)/x + sin(2*x)/x
 let g2 = 25*w1
-let g3 = 21.3^2*w2
+let g3 = 16^2*w2
 
 let v1 = (s1_phi1 + s1_phi2)/osr
 let v2 = g2*(s2_phi1 + s2_phi2)/osr
@@ -249,8 +248,8 @@ let e3_phi1 = g3*s3_phi1/osr - k3/2
 let e3_phi2 = g3*s3_phi2/osr - k3/2
 let ota1     = e1_phi2*(e1_phi2 gt 0) + e2_phi1*(e2_phi1 gt 0)
 let ota2_int2 = e2_phi2*(e2_phi2 gt 0) + e3_phi1*(e3_phi1 gt 0)
-let ota2_int3 = e3_phi2*(e3_phi2 gt 0)
-let opamp = ota1 + ota2_int2 + ota2_int3
+let ota3_int3 = e3_phi2*(e3_phi2 gt 0)
+let opamp = ota1 + ota2_int2 + ota3_int3
 let vn = ktc + opamp
 let vsim = (s1_phi1 + s1_phi2 + g2*(s2_phi1 + s2_phi2) + g3*(s3_phi1 + s3_phi2))/osr
 
@@ -259,7 +258,7 @@ let ktc_uv       = 1e6*sqrt(ktc)
 let opamp_uv     = 1e6*sqrt(opamp)
 let ota1_uv      = 1e6*sqrt(ota1)
 let ota2_int2_uv = 1e6*sqrt(ota2_int2)
-let ota2_int3_uv = 1e6*sqrt(ota2_int3)
+let ota3_int3_uv = 1e6*sqrt(ota3_int3)
 let vn_sim_uv    = 1e6*sqrt(vsim)
 let int1_phi1_ktc_ratio = s1_phi1/(2*kt/cs1)
 let temp_c       = kt/kb - 273.15
@@ -269,7 +268,7 @@ echo "ktc_uv = $&ktc_uv"
 echo "opamp_uv = $&opamp_uv"
 echo "ota1_uv = $&ota1_uv"
 echo "ota2_int2_uv = $&ota2_int2_uv"
-echo "ota2_int3_uv = $&ota2_int3_uv"
+echo "ota3_int3_uv = $&ota3_int3_uv"
 echo "vn_sim_uv = $&vn_sim_uv"
 echo "int1_phi1_ktc_ratio = $&int1_phi1_ktc_ratio"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"

@@ -114,7 +114,7 @@ rfbn SP SPD 1g
 ecmd CMD 0 value={v(CMREF) + (v(OUTP) + v(OUTN))/2 - v(VCM)}
 rcmd CMD CMFB 1g
 .nodeset v(OUTP)=1.65 v(OUTN)=1.65 v(SP)=1.65 v(SN)=1.65 v(CMFB)=0.8
-+ v(xdut.X1)=0.75 v(xdut.X2)=0.75 v(xdut.TAIL)=2.6 v(xdut.VCP)=2.4
++ v(xdut.X1)=0.75 v(xdut.X2)=0.75 v(xdut.TAIL)=2.6 v(xdut.VCP)=2.4 v(IB)=2.3
 
 .control
 save all

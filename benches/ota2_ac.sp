@@ -19,11 +19,10 @@ vrefn VREFN 0 1.15
 vcm   VCM   0 1.65
 vin   VIN   0 1.65
 
-* bias block, with IB2 feeding the opamp of INT2 and the other sinks loaded
-xbias VDDA 0 IBL1 IB IBL3 IBL4 ilosa_bias
-rbl1  VDDA IBL1 100k
-rbl3  VDDA IBL3 200k
-rbl4  VDDA IBL4 400k
+* bias block; every output feeds a real opamp bias input
+xbias VDDA 0 IB1 IB IB3 IB4 ilosa_bias
+xidle1 VDDA 0 IB1 VCM VCM IDLE1P IDLE1N CM1 CM1 ilosa_ota1
+xidle4 VDDA 0 IB4 VCM VCM IDLE4P IDLE4N CM4 CM4 ilosa_ota3
 
 * ----------------------------------------------------------------------------
 * Phase levels
@@ -35,7 +34,14 @@ vg1b  P1B  0 {vp1b}
 vg2   P2   0 {vp2}
 vg2b  P2B  0 {vp2b}
 vypb  YPB  0 {vp2b}
+vyp   YP   0 {vp2}
+vynb  YNB  0 {vdd}
 vyn   YN   0 0
+vrst  RST  0 0
+vrstb RSTB 0 {vdd}
+vhi   HI   0 {vdd}
+vton  TON  0 {vp2}
+vtonb TONB 0 {vp2b}
 
 * ----------------------------------------------------------------------------
 * Device under test
@@ -44,7 +50,7 @@ xdut VDDA 0 IB GP GN OUTAP OUTAN CMFB CMREF ilosa_ota2
 
 * Loop breaks by voltage injection (Middlebrook), T = -v(return)/v(forward).
 * The differential loop is broken at the opamp gates, whose impedance is far
-* above that of the 23 pF summing nodes. The common-mode loop is broken at
+* above that of the 25 pF summing nodes. The common-mode loop is broken at
 * the opamp outputs, because the input common mode also returns to the
 * output through the integrating capacitors and a break at the CMFB gate
 * alone would leave that second loop closed.
@@ -58,45 +64,32 @@ vbrkcn OUTN OUTAN dc 0 ac 0
 * ----------------------------------------------------------------------------
 * ports: summing node, output, CMFB node, DAC plate switch gates
 .subckt int2_half S OUT CMN VIN VCM VREFP VREFN CMREF P1 P1B P2 P2B DPB DN VSS VDDA
-xcs01 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs02 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs03 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs04 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs05 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs06 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs07 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs08 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs09 TOP BS  cap_cmim w=19.890u l=19.890u
-xcs10 TOP BS  cap_cmim w=19.890u l=19.890u
-xcb01 TOP BB  cap_cmim w=19.890u l=19.890u
-xcb02 TOP BB  cap_cmim w=19.890u l=19.890u
-xcb03 TOP BB  cap_cmim w=19.890u l=19.890u
-xcb04 TOP BB  cap_cmim w=19.890u l=19.890u
-xcb05 TOP BB  cap_cmim w=19.890u l=19.890u
-xci01 S   OUT cap_cmim w=19.890u l=19.890u
-xci02 S   OUT cap_cmim w=19.890u l=19.890u
-xci03 S   OUT cap_cmim w=19.890u l=19.890u
-xci04 S   OUT cap_cmim w=19.890u l=19.890u
-xci05 S   OUT cap_cmim w=19.890u l=19.890u
-xci06 S   OUT cap_cmim w=19.890u l=19.890u
-xci07 S   OUT cap_cmim w=19.890u l=19.890u
-xci08 S   OUT cap_cmim w=19.890u l=19.890u
-xci09 S   OUT cap_cmim w=19.890u l=19.890u
-xci10 S   OUT cap_cmim w=19.890u l=19.890u
-xci11 S   OUT cap_cmim w=19.890u l=19.890u
-xci12 S   OUT cap_cmim w=19.890u l=19.890u
-xci13 S   OUT cap_cmim w=19.890u l=19.890u
-xci14 S   OUT cap_cmim w=19.890u l=19.890u
-xci15 S   OUT cap_cmim w=19.890u l=19.890u
-xci16 S   OUT cap_cmim w=19.890u l=19.890u
-xci17 S   OUT cap_cmim w=19.890u l=19.890u
-xci18 S   OUT cap_cmim w=19.890u l=19.890u
-xci19 S   OUT cap_cmim w=19.890u l=19.890u
-xci20 S   OUT cap_cmim w=19.890u l=19.890u
-xci21 S   OUT cap_cmim w=19.890u l=19.890u
-xci22 S   OUT cap_cmim w=19.890u l=19.890u
-xci23 S   OUT cap_cmim w=19.890u l=19.890u
-xci24 S   OUT cap_cmim w=19.890u l=19.890u
+* Cs2 6, Cb2 3 and Ci2 16 units of 1 pF
+xcs01 TOP BS  cap_cmim w=25.767u l=25.767u
+xcs02 TOP BS  cap_cmim w=25.767u l=25.767u
+xcs03 TOP BS  cap_cmim w=25.767u l=25.767u
+xcs04 TOP BS  cap_cmim w=25.767u l=25.767u
+xcs05 TOP BS  cap_cmim w=25.767u l=25.767u
+xcs06 TOP BS  cap_cmim w=25.767u l=25.767u
+xcb01 TOP BB  cap_cmim w=25.767u l=25.767u
+xcb02 TOP BB  cap_cmim w=25.767u l=25.767u
+xcb03 TOP BB  cap_cmim w=25.767u l=25.767u
+xci01 S   OUT cap_cmim w=25.767u l=25.767u
+xci02 S   OUT cap_cmim w=25.767u l=25.767u
+xci03 S   OUT cap_cmim w=25.767u l=25.767u
+xci04 S   OUT cap_cmim w=25.767u l=25.767u
+xci05 S   OUT cap_cmim w=25.767u l=25.767u
+xci06 S   OUT cap_cmim w=25.767u l=25.767u
+xci07 S   OUT cap_cmim w=25.767u l=25.767u
+xci08 S   OUT cap_cmim w=25.767u l=25.767u
+xci09 S   OUT cap_cmim w=25.767u l=25.767u
+xci10 S   OUT cap_cmim w=25.767u l=25.767u
+xci11 S   OUT cap_cmim w=25.767u l=25.767u
+xci12 S   OUT cap_cmim w=25.767u l=25.767u
+xci13 S   OUT cap_cmim w=25.767u l=25.767u
+xci14 S   OUT cap_cmim w=25.767u l=25.767u
+xci15 S   OUT cap_cmim w=25.767u l=25.767u
+xci16 S   OUT cap_cmim w=25.767u l=25.767u
 xtop2 TOP P2  S    VSS  sg13_hv_nmos w=90u l=0.45u ng=9
 xtop1 TOP P1  VCM  VSS  sg13_hv_nmos w=90u l=0.45u ng=9
 xbsn  BS  P1  VIN  VSS  sg13_hv_nmos w=30u l=0.45u
@@ -107,8 +100,8 @@ xbrp  BB  DPB VREFP VDDA sg13_hv_pmos w=45u l=0.45u
 xbrn  BB  DN  VREFN VSS  sg13_hv_nmos w=15u l=0.45u
 xrstn S   VSS OUT  VSS  sg13_hv_nmos w=5u l=0.45u
 xrstp S   VDDA OUT VDDA sg13_hv_pmos w=10u l=0.45u
-xcf   OUT CMN cap_cmim w=18u l=18u
-xcs   CA  CB  cap_cmim w=12.8u l=12.8u
+xcf   OUT CMN cap_cmim w=18.151u l=18.151u
+xcs   CA  CB  cap_cmim w=12.804u l=12.804u
 xcan  CA  P2  OUT  VSS  sg13_hv_nmos w=2u l=0.45u
 xcap  CA  P2B OUT  VDDA sg13_hv_pmos w=4u l=0.45u
 xcav  CA  P1  VCM  VSS  sg13_hv_nmos w=2u l=0.45u
@@ -116,102 +109,27 @@ xcbn  CB  P2  CMN  VSS  sg13_hv_nmos w=2u l=0.45u
 xcbr  CB  P1  CMREF VSS sg13_hv_nmos w=2u l=0.45u
 xws   S   VSS cparasitic C=40f
 xwo   OUT VSS cparasitic C=50f
-* integrator 3 x2 sampling capacitor, loads x2 in phi1
-xcx01 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx02 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx03 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx04 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx05 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx06 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx07 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx08 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx09 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx10 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx11 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx12 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx13 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx14 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx15 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx16 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx17 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx18 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx19 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx20 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx21 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx22 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx23 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx24 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx25 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx26 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx27 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx28 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx29 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx30 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx31 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx32 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx33 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx34 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx35 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx36 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx37 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx38 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx39 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx40 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx41 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx42 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx43 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx44 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx45 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx46 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx47 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx48 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx49 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx50 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx51 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx52 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx53 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx54 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx55 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx56 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx57 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx58 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx59 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx60 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx61 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx62 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx63 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx64 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx65 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx66 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx67 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx68 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx69 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx70 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx71 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx72 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx73 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx74 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx75 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx76 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx77 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx78 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx79 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx80 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx81 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx82 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx83 L3  T3  cap_cmim w=6.427u l=6.427u
-xcx84 L3  T3  cap_cmim w=6.427u l=6.427u
-xl3n  L3  P1  OUT  VSS  sg13_hv_nmos w=27u l=0.45u
-xl3p  L3  P1B OUT  VDDA sg13_hv_pmos w=54u l=0.45u
-xl3v  L3  P2  VCM  VSS  sg13_hv_nmos w=27u l=0.45u
-xt3v  T3  P1  VCM  VSS  sg13_hv_nmos w=60u l=0.45u ng=6
-xwl   L3  VSS cparasitic C=50f
-* comparator 1 input
+* comparator 1 input and the x2 route to INT3
 xwc   OUT VSS cparasitic C=30f
+xwl   OUT VSS cparasitic C=50f
 .ends
 
 xhp SN OUTP CMFB VIN VCM VREFP VREFN CMREF P1 P1B P2 P2B YPB YN 0 VDDA int2_half
 xhn SP OUTN CMFB VIN VCM VREFP VREFN CMREF P1 P1B P2 P2B YPB YN 0 VDDA int2_half
+
+* ----------------------------------------------------------------------------
+* Integrator 3 as load
+* ----------------------------------------------------------------------------
+* The real INT3 takes x2 on its input switches, so in phi1 its Cx2 (and Cy1
+* on the same top plate) loads the opamp; in phi2 its input switches are off.
+* Its own opamp runs from IB3.
+xint3 VDDA 0 IB3 VCM OUTP OUTN VCM VCM VREFP VREFN P1 P1 P1B P2 P2B P2
++ YPB YP YNB YN
++ TONB TONB TONB TONB HI   HI   HI
++ TON  TON  TON  TON  0    0    0
++ HI   HI   HI   HI   TONB TONB TONB
++ 0    0    0    0    TON  TON  TON
++ RST RSTB X3P X3N ilosa_int3
 
 * ----------------------------------------------------------------------------
 * DC operating point
@@ -229,10 +147,20 @@ rfbp SN SND 1g
 rfbn SP SPD 1g
 ecmd CMD 0 value={v(CMREF) + (v(OUTP) + v(OUTN))/2 - v(VCM)}
 rcmd CMD CMFB 1g
+* INT3 holds charge on the same kind of nodes. Its paths are 10 Mohm, so
+* switch leakage at 105 C cannot move them far.
+e3snd S3ND 0 value={v(VCM) + (v(X3P) - v(X3N))/2}
+e3spd S3PD 0 value={v(VCM) - (v(X3P) - v(X3N))/2}
+r3fbp xint3.SUMN S3ND 10meg
+r3fbn xint3.SUMP S3PD 10meg
+e3cmd CM3D 0 value={v(xint3.CMREF) + (v(X3P) + v(X3N))/2 - v(VCM)}
+r3cmd CM3D xint3.CMFB 10meg
 .nodeset v(OUTP)=1.65 v(OUTN)=1.65 v(SP)=1.65 v(SN)=1.65 v(CMFB)=0.8
 + v(xdut.X1)=0.75 v(xdut.X2)=0.75 v(xdut.TAIL)=2.6 v(xdut.VCP)=2.4
++ v(X3P)=1.65 v(X3N)=1.65 v(xint3.SUMP)=1.65 v(xint3.SUMN)=1.65 v(xint3.CMFB)=0.72
 
 .control
+set num_threads=1
 save all
 op
 let idd_ma = -i(vdda)*1e3

@@ -127,6 +127,28 @@ def falling_edges(table: Mapping, vddd: float, clock: str = "clk",
     return np.array(edges)
 
 
+def rising_edges(table: Mapping, vddd: float, clock: str = "clk",
+                 time: str = "time") -> np.ndarray:
+    """Times at which CLK rises through VDDD/2 after a clean low level."""
+    if clock not in table:
+        raise MeasureError(f"column {clock} missing from the table")
+    inverted = dict(table)
+    inverted[clock] = vddd - np.asarray(table[clock], dtype=float)
+    return falling_edges(inverted, vddd, clock, time)
+
+
+def sample(table: Mapping, name: str, times, time: str = "time") -> np.ndarray:
+    """Column name at the given times, linearly interpolated."""
+    t = _time(table, time)
+    values = _column(table, name)
+    if len(values) != len(t):
+        raise MeasureError(f"column {name} and {time} differ in length")
+    times = np.asarray(times, dtype=float)
+    if times.size == 0 or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"sample times outside the table {t[0]:.4g} to {t[-1]:.4g} s")
+    return np.interp(times, t, values)
+
+
 def capture(table: Mapping, vddd: float, min_edges: int,
             clock: str = "clk", time: str = "time",
             decisions: Sequence[str] = DECISIONS, start: float = 0.0) -> Capture:
@@ -326,3 +348,30 @@ def power(table: Mapping, sources: Mapping[str, float], start: float, stop: floa
         charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid)))
         result[name] = -volts * charge / (stop - start)
     return result
+
+
+# -----------------------------------------------------------------------------
+# Overload recovery
+# -----------------------------------------------------------------------------
+
+def recovery_periods(excursion, limit: float, start: int, tail: int) -> int:
+    """Periods from index start until |excursion| stays within limit.
+
+    excursion holds one value a period (the largest integrator output of that
+    period). The count is taken to the first period of the run that lasts to
+    the end of the record, and that run must be at least tail periods long,
+    so a record that ends while still overloaded raises.
+    """
+    values = np.abs(np.asarray(excursion, dtype=float))
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("excursion is not a finite one-dimensional record")
+    if not (limit > 0 and 0 <= start < len(values) and tail > 0):
+        raise MeasureError(f"limit {limit}, start {start} or tail {tail} out of range "
+                           f"for {len(values)} periods")
+    outside = np.nonzero(values[start:] > limit)[0]
+    settled = start + (int(outside[-1]) + 1 if outside.size else 0)
+    if len(values) - settled < tail:
+        raise MeasureError(f"within {limit} only for the last {len(values) - settled} "
+                           f"periods, {tail} needed")
+    return settled - start
+

@@ -3,13 +3,13 @@
 * =============================================================================
 
 .subckt ilosa_stage1 VDDA VSS IB1 IB2 VCM VINP VINN VREFP VREFN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB STB RST RSTB YPB YP YNB YN
++ P1 P1D P1DB P2 P2B P2D STB RST RSTB YPB YP YNB YN
 + X2P X2N Q1 Q1B
 
 * integrators
-xint1 VDDA VSS IB1 VCM VINP VINN VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint1 VDDA VSS IB1 VCM VINP VINN VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB x1p x1n ilosa_int1
-xint2 VDDA VSS IB2 VCM x1p x1n VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint2 VDDA VSS IB2 VCM x1p x1n VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN RST RSTB X2P X2N ilosa_int2
 
 * x1 runs about 300 um from INT1 to INT2

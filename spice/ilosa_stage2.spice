@@ -3,18 +3,18 @@
 * =============================================================================
 
 .subckt ilosa_stage2 VDDA VSS IB3 IB4 VCM X2P X2N VREFP VREFN
-+ P1 P1B P1D P1DB P2 P2B P2D P2DB STB RST RSTB YPB YP YNB YN
++ P1 P1D P1DB P2 P2B P2D STB RST RSTB YPB YP YNB YN
 + TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 QB0 QB1 QB2 QB3 QB4 QB5 QB6
 
 * integrators
-xint3 VDDA VSS IB3 VCM X2P X2N x4p x4n VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint3 VDDA VSS IB3 VCM X2P X2N x4p x4n VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + YPB YP YNB YN
 + TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
 + RST RSTB x3p x3n ilosa_int3
-xint4 VDDA VSS IB4 VCM x3p x3n VREFP VREFN P1 P1B P1D P1DB P2 P2B P2D P2DB
+xint4 VDDA VSS IB4 VCM x3p x3n VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
 + RST RSTB x4p x4n ilosa_int4

@@ -23,6 +23,10 @@ T           = 1 / FS
 VDDD        = 1.2
 COLUMNS     = ("time", "clk") + measure.DECISIONS
 
+# NCF coefficients from the drawn counts, (Cy1/Cx2) and (DAC3/Cx2) over a1 a2
+C1          = (47 / 125) / (3 / 40)
+K           = (56 / 125) / (3 / 40)
+
 
 # -----------------------------------------------------------------------------
 # Helpers
@@ -35,11 +39,11 @@ def reference_dout(bits, code):
     level = np.concatenate((np.zeros(4), 2 * bits[:, 1:].sum(axis=1) - 7))
     out = []
     for n in range(4, len(y1)):
-        h1 = 2 * y1[n - 2] + y1[n - 3] - y1[n - 4]
+        h1 = C1 * y1[n - 2] + (2.5 - 2 * C1) * y1[n - 3] + (C1 - 1.5) * y1[n - 4]
         w = level[n] - 2 * level[n - 1] + level[n - 2]
         w2 = level[n - 2] - 2 * level[n - 3] + level[n - 4]
-        h2 = 8 * (1 + (code - 64) / 3200) * (w + 0.0275 * w2) / 7
-        out.append((h1 / 2 + h2) * measure.FULL_SCALE)
+        h2 = K * (1 + (code - 64) / 3200) * (w + 0.0275 * w2) / 7
+        out.append((h1 + h2) * measure.FULL_SCALE)
     return np.array(out)
 
 
@@ -283,7 +287,7 @@ def test_ncf_cancels_stage1_error(ideal_bits, ideal_dout):
 
 
 def test_ncf_with_h2_sign_flipped_leaks(tmp_path, ideal_bits, ideal_dout):
-    sources = patched_sources(tmp_path, "dout <= h1_sum + h2_sum;", "dout <= h1_sum - h2_sum;")
+    sources = patched_sources(tmp_path, "10000 * h1_sum + h2_sum;", "10000 * h1_sum - h2_sum;")
     flipped = measure.run_ncf(ideal_bits, 64, sources=sources)
     assert measure.residual(flipped[-256:]) > 0.05
     assert measure.residual(flipped[-256:]) > 30 * measure.residual(ideal_dout[-256:])

@@ -22,7 +22,35 @@ IREFP      = 50e-6
 IREFN      = -40e-6                # VREFN sinks the ladder current
 
 
-def write_table(path, bits, idd=IDD, undefined_until=0.0):
+VCM        = 1.65
+PEAK_AT    = 200                   # period of INT4's negative peak, inside the record
+
+
+def integrator_levels(t, excursion=None):
+    """x1p to x4n and VCM with known figures.
+
+    The differential outputs are 0.1, 0.2, 0.3 and 0.4 V, INT4 swings to
+    -0.6 V in period PEAK_AT, INT3's common mode sits 50 mV above VCM and
+    INT2's 300 mV below it until one period after reset release. excursion,
+    one value a period, replaces INT3's differential output.
+    """
+    period = np.floor(t / mod_dc.CLOCK_PERIOD).astype(int)
+    differential = [np.full(len(t), 0.1), np.full(len(t), 0.2),
+                    np.full(len(t), 0.3), np.where(period == PEAK_AT, -0.6, 0.4)]
+    if excursion is not None:
+        differential[2] = np.asarray(excursion)[np.minimum(period, len(excursion) - 1)]
+    common = [np.full(len(t), VCM),
+              np.where(t < mod_dc.RELEASE + mod_dc.CLOCK_PERIOD, VCM - 0.3, VCM),
+              np.full(len(t), VCM + 0.05), np.full(len(t), VCM)]
+    levels = {}
+    for k in range(4):
+        levels[f"x{k + 1}p"] = common[k] + differential[k] / 2
+        levels[f"x{k + 1}n"] = common[k] - differential[k] / 2
+    levels["vcm"] = np.full(len(t), VCM)
+    return levels
+
+
+def write_table(path, bits, idd=IDD, undefined_until=0.0, excursion=None):
     """wrdata layout with a single time column, as mod_dc asks ngspice for.
 
     y2t4 sits at half of VDDD until undefined_until, as a comparator output
@@ -35,6 +63,7 @@ def write_table(path, bits, idd=IDD, undefined_until=0.0):
     currents = {"i(vdda_src)": -idd, "i(vrefp_src)": -IREFP, "i(vrefn_src)": -IREFN}
     columns = [table["time"], table["clk"]] + [table[name] for name in measure.DECISIONS]
     columns += [np.full(length, value) for value in currents.values()]
+    columns += list(integrator_levels(table["time"], excursion).values())
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
@@ -53,6 +82,15 @@ def test_ideal_stream_gives_its_input(tmp_path, ideal_record):
     assert values["residual_pct"] < 0.005
     expected = (VDD * IDD + 2.15 * IREFP + 1.15 * IREFN) * 1e3
     assert values["power_mw"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrator_figures(tmp_path, ideal_record):
+    table = tmp_path / "mod_dc.txt"
+    write_table(table, ideal_record)
+    values = mod_dc.figures(table, IDEAL_INPUT, VDD, VDDD, tmp_path)
+    assert values["peak_output_v"] == pytest.approx(0.6, abs=1e-6)
+    assert values["cm_release_mv"] == pytest.approx(300, abs=1e-3)
+    assert values["cm_offset_mv"] == pytest.approx(50, abs=1e-3)
 
 
 def test_wrong_sign_input_is_seen(tmp_path, ideal_record):
@@ -114,3 +152,41 @@ def test_runs_only_under_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(measure.MeasureError):
         mod_dc.main([])
+
+
+# -----------------------------------------------------------------------------
+# Overload run
+# -----------------------------------------------------------------------------
+
+def overload_excursion(recovery):
+    """INT3's output: 0.5 V, 2.5 V while overloaded, back in range after recovery."""
+    first = mod_dc.RESET_PERIODS + mod_dc.SETTLE
+    back = first + mod_dc.OVERLOAD_BEFORE + mod_dc.OVERLOAD_PERIODS
+    excursion = np.full(mod_dc.OVERLOAD_TOTAL, 0.5)
+    excursion[back - mod_dc.OVERLOAD_PERIODS:back + recovery] = 2.5
+    excursion[back + recovery - 3] = -2.7
+    return excursion
+
+
+@pytest.mark.parametrize("recovery", [5, 23])
+def test_overload_recovery_counts_periods(tmp_path, recovery):
+    bits = np.zeros((mod_dc.OVERLOAD_TOTAL, 8), dtype=np.uint8)
+    table = tmp_path / "mod_dc.txt"
+    write_table(table, bits, excursion=overload_excursion(recovery))
+    values = mod_dc.overload_figures(table, VDDD)
+    assert values["recovery_periods"] == recovery
+    assert values["overload_peak_v"] == pytest.approx(2.7, abs=1e-6)
+    assert values["after_peak_v"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_overload_without_recovery_fails(tmp_path):
+    bits = np.zeros((mod_dc.OVERLOAD_TOTAL, 8), dtype=np.uint8)
+    table = tmp_path / "mod_dc.txt"
+    write_table(table, bits, excursion=overload_excursion(mod_dc.OVERLOAD_AFTER - 10))
+    with pytest.raises(measure.MeasureError, match="needed"):
+        mod_dc.overload_figures(table, VDDD)
+    short = tmp_path / "short.txt"
+    write_table(short, bits[:100], excursion=overload_excursion(5))
+    with pytest.raises(measure.MeasureError, match="rising"):
+        mod_dc.overload_figures(short, VDDD)
+

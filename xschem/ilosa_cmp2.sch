@@ -28,8 +28,8 @@ C {lab_pin.sym} 220 180 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 150 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {strobe switch, drops little of the input overdrive} 310 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 150 0 0 {name=MINP
-l=2u
-w=6u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -39,10 +39,10 @@ C {lab_pin.sym} 640 120 0 0 {name=l5 sig_type=std_logic lab=DRAIN_P}
 C {lab_pin.sym} 600 150 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 640 180 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 640 150 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {12 um2 each keeps four-device offset near 4 mV rms} 730 140 0 0 0.2 0.2 {}
+T {36 um2 each, four devices keep offset near 4 mV rms} 730 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 150 0 0 {name=MINN
-l=2u
-w=6u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1060 180 0 0 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1060 150 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {matches MINP} 1150 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 150 0 0 {name=MREFN
-l=2u
-w=6u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -67,8 +67,8 @@ C {lab_pin.sym} 1480 180 0 0 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1480 150 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {same size as MINP, so both pairs share one transfer curve} 1570 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 310 0 0 {name=MREFP
-l=2u
-w=6u
+l=3u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -339,3 +339,55 @@ C {lab_pin.sym} 180 1110 0 0 {name=l98 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 220 1140 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1110 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {mirror of the Q gate} 310 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1270 0 0 {name=MDUM_INP
+l=3u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1240 0 0 {name=l101 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 180 1270 0 0 {name=l102 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 220 1300 0 0 {name=l103 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 220 1270 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {returns at the strobe the gate charge that MINP draws; 0.83 of its area, as overlap adds the rest} 310 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 1270 0 0 {name=MDUM_INN
+l=3u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 640 1240 0 0 {name=l105 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 600 1270 0 0 {name=l106 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 640 1300 0 0 {name=l107 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 640 1270 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {as MDUM_INP, for MINN} 730 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1270 0 0 {name=MDUM_REFP
+l=3u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1240 0 0 {name=l109 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 1020 1270 0 0 {name=l110 sig_type=std_logic lab=REFP}
+C {lab_pin.sym} 1060 1300 0 0 {name=l111 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 1060 1270 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {as MDUM_INP, for MREFP} 1150 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 1270 0 0 {name=MDUM_REFN
+l=3u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1240 0 0 {name=l113 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 1440 1270 0 0 {name=l114 sig_type=std_logic lab=REFN}
+C {lab_pin.sym} 1480 1300 0 0 {name=l115 sig_type=std_logic lab=STB}
+C {lab_pin.sym} 1480 1270 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {as MDUM_INP, for MREFN} 1570 1260 0 0 0.2 0.2 {}

@@ -16,13 +16,11 @@ C {ipin.sym} -300 100 0 0 {name=p6 lab=INN}
 C {ipin.sym} -300 120 0 0 {name=p7 lab=REFP}
 C {ipin.sym} -300 140 0 0 {name=p8 lab=REFN}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=P1}
-C {ipin.sym} -300 180 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -300 200 0 0 {name=p11 lab=P1D}
 C {ipin.sym} -300 220 0 0 {name=p12 lab=P1DB}
 C {ipin.sym} -300 240 0 0 {name=p13 lab=P2}
 C {ipin.sym} -300 260 0 0 {name=p14 lab=P2B}
 C {ipin.sym} -300 280 0 0 {name=p15 lab=P2D}
-C {ipin.sym} -300 300 0 0 {name=p16 lab=P2DB}
 C {ipin.sym} -300 320 0 0 {name=p17 lab=YPB}
 C {ipin.sym} -300 340 0 0 {name=p18 lab=YP}
 C {ipin.sym} -300 360 0 0 {name=p19 lab=YNB}
@@ -32,7 +30,7 @@ C {ipin.sym} -300 420 0 0 {name=p22 lab=RSTB}
 C {opin.sym} -300 440 0 0 {name=p23 lab=OUTP}
 C {opin.sym} -300 460 0 0 {name=p24 lab=OUTN}
 T {----------------------------------------
-Opamp and wire loads
+Opamp
 ----------------------------------------} 0 80 0 0 0.3 0.3 {}
 C {ilosa_ota1.sym} 0 200 0 0 {name=xamp }
 C {lab_pin.sym} -80 140 0 0 {name=l1 sig_type=std_logic lab=VDDA}
@@ -44,23 +42,7 @@ C {lab_pin.sym} -80 190 0 0 {name=l6 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 200 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 210 0 0 {name=l8 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=CMREF}
-T {GBW 36 MHz with Cc 12 pF} 40 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=CWSUMP model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 300 170 0 0 {name=l10 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 300 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {estimated route load} 340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=CWSUMN model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 600 170 0 0 {name=l12 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 600 230 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {estimated route load} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=CWOUTP model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l14 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 900 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {estimated route load} 940 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CWOUTN model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l16 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1200 230 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {estimated route load} 1240 240 0 0 0.15 0.15 {}
+T {Cc 16 pF, GBW 31 MHz at tt} 40 280 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: integrating capacitor and reset
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}

@@ -16,13 +16,11 @@ C {ipin.sym} -300 100 0 0 {name=p6 lab=INN}
 C {ipin.sym} -300 120 0 0 {name=p7 lab=REFP}
 C {ipin.sym} -300 140 0 0 {name=p8 lab=REFN}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=P1}
-C {ipin.sym} -300 180 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -300 200 0 0 {name=p11 lab=P1D}
 C {ipin.sym} -300 220 0 0 {name=p12 lab=P1DB}
 C {ipin.sym} -300 240 0 0 {name=p13 lab=P2}
 C {ipin.sym} -300 260 0 0 {name=p14 lab=P2B}
 C {ipin.sym} -300 280 0 0 {name=p15 lab=P2D}
-C {ipin.sym} -300 300 0 0 {name=p16 lab=P2DB}
 C {ipin.sym} -300 320 0 0 {name=p17 lab=YPB}
 C {ipin.sym} -300 340 0 0 {name=p18 lab=YP}
 C {ipin.sym} -300 360 0 0 {name=p19 lab=YNB}
@@ -64,79 +62,10 @@ T {estimated route load} 1240 240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: integrating capacitor and reset
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CIP1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CIP[15:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l18 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 0 630 0 0 {name=l19 sig_type=std_logic lab=OUTP}
-T {Ci2 24 units of 0.6 pF} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CIP2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 570 0 0 {name=l20 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 300 630 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CIP3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l22 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 600 630 0 0 {name=l23 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CIP4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l24 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 900 630 0 0 {name=l25 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CIP5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l26 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1200 630 0 0 {name=l27 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CIP6 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 0 {name=l28 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1500 630 0 0 {name=l29 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CIP7 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=l30 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1800 630 0 0 {name=l31 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CIP8 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l32 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 2100 630 0 0 {name=l33 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CIP9 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l34 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 0 830 0 0 {name=l35 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 300 800 0 0 {name=CIP10 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 770 0 0 {name=l36 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 300 830 0 0 {name=l37 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 600 800 0 0 {name=CIP11 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l38 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 600 830 0 0 {name=l39 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=CIP12 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 770 0 0 {name=l40 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 900 830 0 0 {name=l41 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CIP13 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=l42 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1200 830 0 0 {name=l43 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1500 800 0 0 {name=CIP14 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 0 {name=l44 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1500 830 0 0 {name=l45 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1800 800 0 0 {name=CIP15 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 770 0 0 {name=l46 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1800 830 0 0 {name=l47 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=CIP16 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l48 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 2100 830 0 0 {name=l49 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CIP17 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l50 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 0 1030 0 0 {name=l51 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CIP18 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 970 0 0 {name=l52 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 300 1030 0 0 {name=l53 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 600 1000 0 0 {name=CIP19 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l54 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 600 1030 0 0 {name=l55 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 900 1000 0 0 {name=CIP20 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 970 0 0 {name=l56 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 900 1030 0 0 {name=l57 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CIP21 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l58 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1200 1030 0 0 {name=l59 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CIP22 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 0 {name=l60 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1500 1030 0 0 {name=l61 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1800 1000 0 0 {name=CIP23 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=l62 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 1800 1030 0 0 {name=l63 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 2100 1000 0 0 {name=CIP24 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 0 {name=l64 sig_type=std_logic lab=SUMN}
-C {lab_pin.sym} 2100 1030 0 0 {name=l65 sig_type=std_logic lab=OUTP}
+T {Ci2 16 units of 1 pF, x2 += 3/8 x1} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MRNP l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l66 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 sig_type=std_logic lab=RST}
@@ -167,37 +96,10 @@ T {in the settling path, Ron*C below 1 ns} 340 1640 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: x1 sampling capacitor
 ----------------------------------------} 0 1880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CSP1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CSP[5:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l82 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2030 0 0 {name=l83 sig_type=std_logic lab=BSP}
-T {Cs2 ten 0.6 pF units, noise sized} 40 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2000 0 0 {name=CSP2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1970 0 0 {name=l84 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 300 2030 0 0 {name=l85 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 600 2000 0 0 {name=CSP3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1970 0 0 {name=l86 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 600 2030 0 0 {name=l87 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 900 2000 0 0 {name=CSP4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1970 0 0 {name=l88 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 900 2030 0 0 {name=l89 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 1200 2000 0 0 {name=CSP5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1970 0 0 {name=l90 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1200 2030 0 0 {name=l91 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CSP6 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1970 0 0 {name=l92 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1500 2030 0 0 {name=l93 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 1800 2000 0 0 {name=CSP7 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1970 0 0 {name=l94 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1800 2030 0 0 {name=l95 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 2100 2000 0 0 {name=CSP8 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1970 0 0 {name=l96 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 2100 2030 0 0 {name=l97 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CSP9 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 0 {name=l98 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 0 2230 0 0 {name=l99 sig_type=std_logic lab=BSP}
-C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CSP10 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2170 0 0 {name=l100 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 300 2230 0 0 {name=l101 sig_type=std_logic lab=BSP}
+T {Cs2 six 1 pF units, noise sized} 40 2040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MINSP l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 0 {name=l102 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 580 2200 0 0 {name=l103 sig_type=std_logic lab=P1D}
@@ -219,22 +121,10 @@ T {plate to VCM in phi2} 1240 2240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC capacitor
 ----------------------------------------} 0 2480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CBP1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CBP[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 0 0 {name=l114 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2630 0 0 {name=l115 sig_type=std_logic lab=BBP}
-T {Cb2 five 0.6 pF units} 40 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=CBP2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 2570 0 0 {name=l116 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 300 2630 0 0 {name=l117 sig_type=std_logic lab=BBP}
-C {sg13g2_pr/cap_cmim.sym} 600 2600 0 0 {name=CBP3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 2570 0 0 {name=l118 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 600 2630 0 0 {name=l119 sig_type=std_logic lab=BBP}
-C {sg13g2_pr/cap_cmim.sym} 900 2600 0 0 {name=CBP4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 2570 0 0 {name=l120 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 900 2630 0 0 {name=l121 sig_type=std_logic lab=BBP}
-C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=CBP5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2570 0 0 {name=l122 sig_type=std_logic lab=TOPP}
-C {lab_pin.sym} 1200 2630 0 0 {name=l123 sig_type=std_logic lab=BBP}
+T {Cb2 three 1 pF units} 40 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2600 0 0 {name=MCVBP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l124 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 1480 2600 0 0 {name=l125 sig_type=std_logic lab=P1D}
@@ -297,79 +187,10 @@ T {tiny capacitor} 1840 3040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: integrating capacitor and reset
 ----------------------------------------} 0 3280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CIN1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CIN[15:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3370 0 0 {name=l160 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 3430 0 0 {name=l161 sig_type=std_logic lab=OUTN}
-T {Ci2 24 units of 0.6 pF} 40 3440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 3400 0 0 {name=CIN2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 3370 0 0 {name=l162 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 300 3430 0 0 {name=l163 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 600 3400 0 0 {name=CIN3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 3370 0 0 {name=l164 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 600 3430 0 0 {name=l165 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 900 3400 0 0 {name=CIN4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3370 0 0 {name=l166 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 900 3430 0 0 {name=l167 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1200 3400 0 0 {name=CIN5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3370 0 0 {name=l168 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1200 3430 0 0 {name=l169 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1500 3400 0 0 {name=CIN6 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3370 0 0 {name=l170 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1500 3430 0 0 {name=l171 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1800 3400 0 0 {name=CIN7 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 3370 0 0 {name=l172 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1800 3430 0 0 {name=l173 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 2100 3400 0 0 {name=CIN8 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3370 0 0 {name=l174 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 2100 3430 0 0 {name=l175 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 0 3600 0 0 {name=CIN9 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3570 0 0 {name=l176 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 0 3630 0 0 {name=l177 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 300 3600 0 0 {name=CIN10 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 3570 0 0 {name=l178 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 300 3630 0 0 {name=l179 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 600 3600 0 0 {name=CIN11 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 3570 0 0 {name=l180 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 600 3630 0 0 {name=l181 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 900 3600 0 0 {name=CIN12 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3570 0 0 {name=l182 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 900 3630 0 0 {name=l183 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1200 3600 0 0 {name=CIN13 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3570 0 0 {name=l184 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1200 3630 0 0 {name=l185 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1500 3600 0 0 {name=CIN14 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3570 0 0 {name=l186 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1500 3630 0 0 {name=l187 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1800 3600 0 0 {name=CIN15 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 3570 0 0 {name=l188 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1800 3630 0 0 {name=l189 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 2100 3600 0 0 {name=CIN16 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3570 0 0 {name=l190 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 2100 3630 0 0 {name=l191 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 0 3800 0 0 {name=CIN17 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 3770 0 0 {name=l192 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 0 3830 0 0 {name=l193 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 300 3800 0 0 {name=CIN18 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 3770 0 0 {name=l194 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 300 3830 0 0 {name=l195 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 600 3800 0 0 {name=CIN19 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 3770 0 0 {name=l196 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 600 3830 0 0 {name=l197 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 900 3800 0 0 {name=CIN20 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 3770 0 0 {name=l198 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 900 3830 0 0 {name=l199 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1200 3800 0 0 {name=CIN21 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 3770 0 0 {name=l200 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1200 3830 0 0 {name=l201 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1500 3800 0 0 {name=CIN22 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 3770 0 0 {name=l202 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1500 3830 0 0 {name=l203 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1800 3800 0 0 {name=CIN23 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 3770 0 0 {name=l204 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 1800 3830 0 0 {name=l205 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 2100 3800 0 0 {name=CIN24 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 3770 0 0 {name=l206 sig_type=std_logic lab=SUMP}
-C {lab_pin.sym} 2100 3830 0 0 {name=l207 sig_type=std_logic lab=OUTN}
+T {Ci2 16 units of 1 pF, x2 += 3/8 x1} 40 3440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 4000 0 0 {name=MRNN l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 0 {name=l208 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} -20 4000 0 0 {name=l209 sig_type=std_logic lab=RST}
@@ -400,37 +221,10 @@ T {in the settling path, Ron*C below 1 ns} 340 4440 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: x1 sampling capacitor
 ----------------------------------------} 0 4680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CSN1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CSN[5:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4770 0 0 {name=l224 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 4830 0 0 {name=l225 sig_type=std_logic lab=BSN}
-T {Cs2 ten 0.6 pF units, noise sized} 40 4840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 4800 0 0 {name=CSN2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 4770 0 0 {name=l226 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 300 4830 0 0 {name=l227 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 600 4800 0 0 {name=CSN3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 4770 0 0 {name=l228 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 600 4830 0 0 {name=l229 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 900 4800 0 0 {name=CSN4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 4770 0 0 {name=l230 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 900 4830 0 0 {name=l231 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 1200 4800 0 0 {name=CSN5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 4770 0 0 {name=l232 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1200 4830 0 0 {name=l233 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 1500 4800 0 0 {name=CSN6 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 4770 0 0 {name=l234 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1500 4830 0 0 {name=l235 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 1800 4800 0 0 {name=CSN7 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 4770 0 0 {name=l236 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1800 4830 0 0 {name=l237 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 2100 4800 0 0 {name=CSN8 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 4770 0 0 {name=l238 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 2100 4830 0 0 {name=l239 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 0 5000 0 0 {name=CSN9 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4970 0 0 {name=l240 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 0 5030 0 0 {name=l241 sig_type=std_logic lab=BSN}
-C {sg13g2_pr/cap_cmim.sym} 300 5000 0 0 {name=CSN10 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 4970 0 0 {name=l242 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 300 5030 0 0 {name=l243 sig_type=std_logic lab=BSN}
+T {Cs2 six 1 pF units, noise sized} 40 4840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 5000 0 0 {name=MINSN l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4970 0 0 {name=l244 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 580 5000 0 0 {name=l245 sig_type=std_logic lab=P1D}
@@ -452,22 +246,10 @@ T {plate to VCM in phi2} 1240 5040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC capacitor
 ----------------------------------------} 0 5280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CBN1 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CBN[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 0 {name=l256 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 5430 0 0 {name=l257 sig_type=std_logic lab=BBN}
-T {Cb2 five 0.6 pF units} 40 5440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 5400 0 0 {name=CBN2 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 5370 0 0 {name=l258 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 300 5430 0 0 {name=l259 sig_type=std_logic lab=BBN}
-C {sg13g2_pr/cap_cmim.sym} 600 5400 0 0 {name=CBN3 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 5370 0 0 {name=l260 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 600 5430 0 0 {name=l261 sig_type=std_logic lab=BBN}
-C {sg13g2_pr/cap_cmim.sym} 900 5400 0 0 {name=CBN4 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 900 5370 0 0 {name=l262 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 900 5430 0 0 {name=l263 sig_type=std_logic lab=BBN}
-C {sg13g2_pr/cap_cmim.sym} 1200 5400 0 0 {name=CBN5 model=cap_cmim w=19.894u l=19.894u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 5370 0 0 {name=l264 sig_type=std_logic lab=TOPN}
-C {lab_pin.sym} 1200 5430 0 0 {name=l265 sig_type=std_logic lab=BBN}
+T {Cb2 three 1 pF units} 40 5440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MCVBN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5370 0 0 {name=l266 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1480 5400 0 0 {name=l267 sig_type=std_logic lab=P1D}

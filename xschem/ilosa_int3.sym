@@ -48,9 +48,6 @@ T {REFN} -55 26 0 0 0.08 0.08 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=P1 dir=in}
 L 4 -80 40 -60 40 {}
 T {P1} -55 36 0 0 0.08 0.08 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=P1B dir=in}
-L 4 -80 50 -60 50 {}
-T {P1B} -55 46 0 0 0.08 0.08 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=P1D dir=in}
 L 4 -80 60 -60 60 {}
 T {P1D} -55 56 0 0 0.08 0.08 {}
@@ -66,9 +63,6 @@ T {P2B} -55 86 0 0 0.08 0.08 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=P2D dir=in}
 L 4 -80 100 -60 100 {}
 T {P2D} -55 96 0 0 0.08 0.08 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=P2DB dir=in}
-L 4 -80 110 -60 110 {}
-T {P2DB} -55 106 0 0 0.08 0.08 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=YPB dir=in}
 L 4 -80 120 -60 120 {}
 T {YPB} -55 116 0 0 0.08 0.08 {}

@@ -16,13 +16,11 @@ C {ipin.sym} -300 100 0 0 {name=p6 lab=INN}
 C {ipin.sym} -300 120 0 0 {name=p7 lab=REFP}
 C {ipin.sym} -300 140 0 0 {name=p8 lab=REFN}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=P1}
-C {ipin.sym} -300 180 0 0 {name=p10 lab=P1B}
 C {ipin.sym} -300 200 0 0 {name=p11 lab=P1D}
 C {ipin.sym} -300 220 0 0 {name=p12 lab=P1DB}
 C {ipin.sym} -300 240 0 0 {name=p13 lab=P2}
 C {ipin.sym} -300 260 0 0 {name=p14 lab=P2B}
 C {ipin.sym} -300 280 0 0 {name=p15 lab=P2D}
-C {ipin.sym} -300 300 0 0 {name=p16 lab=P2DB}
 C {ipin.sym} -300 320 0 0 {name=p17 lab=TPB0}
 C {ipin.sym} -300 340 0 0 {name=p18 lab=TPB1}
 C {ipin.sym} -300 360 0 0 {name=p19 lab=TPB2}
@@ -58,7 +56,7 @@ C {opin.sym} -300 940 0 0 {name=p48 lab=OUTN}
 T {----------------------------------------
 Opamp and wire loads
 ----------------------------------------} 0 80 0 0 0.3 0.3 {}
-C {ilosa_ota2.sym} 0 200 0 0 {name=xamp }
+C {ilosa_ota3.sym} 0 200 0 0 {name=xamp }
 C {lab_pin.sym} -80 140 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} -80 150 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 160 0 0 {name=l3 sig_type=std_logic lab=IB}
@@ -68,7 +66,7 @@ C {lab_pin.sym} -80 190 0 0 {name=l6 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 200 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 210 0 0 {name=l8 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=CMREF}
-T {IB 2.5 uA, last stage before the flash} 40 280 0 0 0.15 0.15 {}
+T {ota3 at IB 1.7 uA, about 0.16 mA} 40 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 300 200 0 0 {name=CWSUMP model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l10 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 300 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
@@ -147,10 +145,10 @@ T {plate to VCM in phi2} 940 1440 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 0
 ----------------------------------------} 0 1680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CD0P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CD0P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l50 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 1830 0 0 {name=l51 sig_type=std_logic lab=BD0P}
-T {150 fF, 1/8 of Ci4} 40 1840 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 1840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1800 0 0 {name=MCVD0P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 0 {name=l52 sig_type=std_logic lab=BD0P}
 C {lab_pin.sym} 280 1800 0 0 {name=l53 sig_type=std_logic lab=P1D}
@@ -172,10 +170,10 @@ T {to VREFN, full gate drive} 940 1840 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 1
 ----------------------------------------} 0 2080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CD1P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CD1P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l64 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2230 0 0 {name=l65 sig_type=std_logic lab=BD1P}
-T {150 fF, 1/8 of Ci4} 40 2240 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 2240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MCVD1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2170 0 0 {name=l66 sig_type=std_logic lab=BD1P}
 C {lab_pin.sym} 280 2200 0 0 {name=l67 sig_type=std_logic lab=P1D}
@@ -197,10 +195,10 @@ T {to VREFN, full gate drive} 940 2240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 2
 ----------------------------------------} 0 2480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CD2P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CD2P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 0 0 {name=l78 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2630 0 0 {name=l79 sig_type=std_logic lab=BD2P}
-T {150 fF, 1/8 of Ci4} 40 2640 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2600 0 0 {name=MCVD2P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 0 {name=l80 sig_type=std_logic lab=BD2P}
 C {lab_pin.sym} 280 2600 0 0 {name=l81 sig_type=std_logic lab=P1D}
@@ -222,10 +220,10 @@ T {to VREFN, full gate drive} 940 2640 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 3
 ----------------------------------------} 0 2880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CD3P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CD3P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 0 {name=l92 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 3030 0 0 {name=l93 sig_type=std_logic lab=BD3P}
-T {150 fF, 1/8 of Ci4} 40 3040 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3000 0 0 {name=MCVD3P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 0 {name=l94 sig_type=std_logic lab=BD3P}
 C {lab_pin.sym} 280 3000 0 0 {name=l95 sig_type=std_logic lab=P1D}
@@ -247,10 +245,10 @@ T {to VREFN, full gate drive} 940 3040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 4
 ----------------------------------------} 0 3280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CD4P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3400 0 0 {name=CD4P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3370 0 0 {name=l106 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 3430 0 0 {name=l107 sig_type=std_logic lab=BD4P}
-T {150 fF, 1/8 of Ci4} 40 3440 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 3440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3400 0 0 {name=MCVD4P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3370 0 0 {name=l108 sig_type=std_logic lab=BD4P}
 C {lab_pin.sym} 280 3400 0 0 {name=l109 sig_type=std_logic lab=P1D}
@@ -272,10 +270,10 @@ T {to VREFN, full gate drive} 940 3440 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 5
 ----------------------------------------} 0 3680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3800 0 0 {name=CD5P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3800 0 0 {name=CD5P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3770 0 0 {name=l120 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 3830 0 0 {name=l121 sig_type=std_logic lab=BD5P}
-T {150 fF, 1/8 of Ci4} 40 3840 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 3840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3800 0 0 {name=MCVD5P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 3770 0 0 {name=l122 sig_type=std_logic lab=BD5P}
 C {lab_pin.sym} 280 3800 0 0 {name=l123 sig_type=std_logic lab=P1D}
@@ -297,10 +295,10 @@ T {to VREFN, full gate drive} 940 3840 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: DAC element 6
 ----------------------------------------} 0 4080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4200 0 0 {name=CD6P1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4200 0 0 {name=CD6P1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4170 0 0 {name=l134 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 4230 0 0 {name=l135 sig_type=std_logic lab=BD6P}
-T {150 fF, 1/8 of Ci4} 40 4240 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 4240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 4200 0 0 {name=MCVD6P l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4170 0 0 {name=l136 sig_type=std_logic lab=BD6P}
 C {lab_pin.sym} 280 4200 0 0 {name=l137 sig_type=std_logic lab=P1D}
@@ -422,10 +420,10 @@ T {plate to VCM in phi2} 940 5840 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 0
 ----------------------------------------} 0 6080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CD0N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CD0N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6170 0 0 {name=l204 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 6230 0 0 {name=l205 sig_type=std_logic lab=BD0N}
-T {150 fF, 1/8 of Ci4} 40 6240 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 6240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 6200 0 0 {name=MCVD0N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 6170 0 0 {name=l206 sig_type=std_logic lab=BD0N}
 C {lab_pin.sym} 280 6200 0 0 {name=l207 sig_type=std_logic lab=P1D}
@@ -447,10 +445,10 @@ T {to VREFN, full gate drive} 940 6240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 1
 ----------------------------------------} 0 6480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6600 0 0 {name=CD1N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6600 0 0 {name=CD1N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6570 0 0 {name=l218 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 6630 0 0 {name=l219 sig_type=std_logic lab=BD1N}
-T {150 fF, 1/8 of Ci4} 40 6640 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 6640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 6600 0 0 {name=MCVD1N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 6570 0 0 {name=l220 sig_type=std_logic lab=BD1N}
 C {lab_pin.sym} 280 6600 0 0 {name=l221 sig_type=std_logic lab=P1D}
@@ -472,10 +470,10 @@ T {to VREFN, full gate drive} 940 6640 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 2
 ----------------------------------------} 0 6880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 7000 0 0 {name=CD2N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 7000 0 0 {name=CD2N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6970 0 0 {name=l232 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 7030 0 0 {name=l233 sig_type=std_logic lab=BD2N}
-T {150 fF, 1/8 of Ci4} 40 7040 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 7040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 7000 0 0 {name=MCVD2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 6970 0 0 {name=l234 sig_type=std_logic lab=BD2N}
 C {lab_pin.sym} 280 7000 0 0 {name=l235 sig_type=std_logic lab=P1D}
@@ -497,10 +495,10 @@ T {to VREFN, full gate drive} 940 7040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 3
 ----------------------------------------} 0 7280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 7400 0 0 {name=CD3N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 7400 0 0 {name=CD3N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 7370 0 0 {name=l246 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 7430 0 0 {name=l247 sig_type=std_logic lab=BD3N}
-T {150 fF, 1/8 of Ci4} 40 7440 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 7440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 7400 0 0 {name=MCVD3N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 7370 0 0 {name=l248 sig_type=std_logic lab=BD3N}
 C {lab_pin.sym} 280 7400 0 0 {name=l249 sig_type=std_logic lab=P1D}
@@ -522,10 +520,10 @@ T {to VREFN, full gate drive} 940 7440 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 4
 ----------------------------------------} 0 7680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 7800 0 0 {name=CD4N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 7800 0 0 {name=CD4N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 7770 0 0 {name=l260 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 7830 0 0 {name=l261 sig_type=std_logic lab=BD4N}
-T {150 fF, 1/8 of Ci4} 40 7840 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 7840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 7800 0 0 {name=MCVD4N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 7770 0 0 {name=l262 sig_type=std_logic lab=BD4N}
 C {lab_pin.sym} 280 7800 0 0 {name=l263 sig_type=std_logic lab=P1D}
@@ -547,10 +545,10 @@ T {to VREFN, full gate drive} 940 7840 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 5
 ----------------------------------------} 0 8080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 8200 0 0 {name=CD5N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 8200 0 0 {name=CD5N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 8170 0 0 {name=l274 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 8230 0 0 {name=l275 sig_type=std_logic lab=BD5N}
-T {150 fF, 1/8 of Ci4} 40 8240 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 8240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 8200 0 0 {name=MCVD5N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 8170 0 0 {name=l276 sig_type=std_logic lab=BD5N}
 C {lab_pin.sym} 280 8200 0 0 {name=l277 sig_type=std_logic lab=P1D}
@@ -572,10 +570,10 @@ T {to VREFN, full gate drive} 940 8240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: DAC element 6
 ----------------------------------------} 0 8480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 8600 0 0 {name=CD6N1 model=cap_cmim w=9.894u l=9.894u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 8600 0 0 {name=CD6N1 model=cap_cmim w=9.928u l=9.928u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 8570 0 0 {name=l288 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 8630 0 0 {name=l289 sig_type=std_logic lab=BD6N}
-T {150 fF, 1/8 of Ci4} 40 8640 0 0 0.15 0.15 {}
+T {149.4 fF, 1/8 of Ci4 with the perimeter term} 40 8640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 8600 0 0 {name=MCVD6N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 8570 0 0 {name=l290 sig_type=std_logic lab=BD6N}
 C {lab_pin.sym} 280 8600 0 0 {name=l291 sig_type=std_logic lab=P1D}

@@ -42,9 +42,6 @@ T {REFN} -55 6 0 0 0.08 0.08 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=P1 dir=in}
 L 4 -80 20 -60 20 {}
 T {P1} -55 16 0 0 0.08 0.08 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=P1B dir=in}
-L 4 -80 30 -60 30 {}
-T {P1B} -55 26 0 0 0.08 0.08 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=P1D dir=in}
 L 4 -80 40 -60 40 {}
 T {P1D} -55 36 0 0 0.08 0.08 {}
@@ -60,9 +57,6 @@ T {P2B} -55 66 0 0 0.08 0.08 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=P2D dir=in}
 L 4 -80 80 -60 80 {}
 T {P2D} -55 76 0 0 0.08 0.08 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=P2DB dir=in}
-L 4 -80 90 -60 90 {}
-T {P2DB} -55 86 0 0 0.08 0.08 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=TPB0 dir=in}
 L 4 -80 100 -60 100 {}
 T {TPB0} -55 96 0 0 0.08 0.08 {}

@@ -171,3 +171,10 @@ T {small buffer, one stage before the driver} 730 300 0 0 0.2 0.2 {}
 T {as MN3T, sized for equal skew both sides} 1150 300 0 0 0.2 0.2 {}
 T {buffer of the complement} 730 460 0 0 0.2 0.2 {}
 T {as MN3B} 1150 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=CPT model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=lc1 sig_type=std_logic lab=LATCH_T}
+C {lab_pin.sym} 200 830 0 0 {name=lc2 sig_type=std_logic lab=VSS}
+T {50 fF each side: LATCH_T lags and LATCH_B leads while VDDA ramps,\nso the latch powers up with OUT low and every switch open} 240 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=CPB model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 770 0 0 {name=lc3 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1040 830 0 0 {name=lc4 sig_type=std_logic lab=LATCH_B}

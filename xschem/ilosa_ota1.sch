@@ -31,13 +31,13 @@ C {lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 170 0 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {unit copy for the NMOS reference} 340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l9 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 580 200 0 0 {name=l10 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 620 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {unit NMOS diode, long for load matching} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit NMOS diode, same W/L density as the loads} 640 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l13 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 880 200 0 0 {name=l14 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 920 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -52,12 +52,12 @@ T {unit diode for the steered tail half} 1240 240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Input stage
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=360u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {fixed tail part, 30 units} 40 640 0 0 0.15 0.15 {}
+T {fixed tail part, 36 units; the loads set the total near 400 uA} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MT2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 600 0 0 {name=l26 sig_type=std_logic lab=VCP}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 880 600 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 570 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 600 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {matched to M1} 940 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=2u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {load, 18 units, long for gain} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=2u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load, 20 times MNR, sets 200 uA per side; long and narrow for a low gm against the input pair} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 600 0 0 {name=l42 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1520 630 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -115,19 +115,30 @@ C {lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=G8}
 C {lab_pin.sym} 920 970 0 0 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 1000 0 0 {name=l60 sig_type=std_logic lab=VDDA}
 T {matched to M7} 940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1200 1030 0 0 {name=l62 sig_type=std_logic lab=Z1}
-T {Miller cap 12 pF, sets GBW and noise} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
+T {Miller cap 16 pF for noise, as two 8 pF units since MIM.g caps one MIM at 5625 um2} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=l63 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1500 1030 0 0 {name=l64 sig_type=std_logic lab=Z2}
 T {matched to CC1} 1540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=CC1B model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 970 0 0 {name=l81 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 2400 1030 0 0 {name=l82 sig_type=std_logic lab=Z1}
+T {second unit of CC1} 2440 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CC2B model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 970 0 0 {name=l83 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2700 1030 0 0 {name=l84 sig_type=std_logic lab=Z2}
+T {second unit of CC2} 2740 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=1.6u model=rppd body=IB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l65 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 1800 1030 0 0 {name=l66 sig_type=std_logic lab=OUTP}
-T {nulling resistor 0.45 kohm, zero near the class-AB second pole} 1840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=1.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {nulling resistor 0.45 kohm, zero near the class-AB second pole.
+Body (an n-well in the layout) on IB, 2.0 to 2.7 V and the quiet node
+nearest the 1.65 V resistor, in place of VSS 1.65 V away.
+RZ1 and RZ2 swing in opposite phase, so their well coupling into IB cancels} 1840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=1.6u model=rppd body=IB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 970 0 0 {name=l67 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 2100 1030 0 0 {name=l68 sig_type=std_logic lab=OUTN}
 T {matched to RZ1} 2140 1040 0 0 0.15 0.15 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-ilosa_ota2.sch  Two-stage Miller opamp of integrators 2 to 4
+ilosa_ota2.sch  Two-stage Miller opamp of integrator 2
 ------------------------------------------------------------} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p2 lab=VSS}
@@ -31,13 +31,13 @@ C {lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 170 0 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {unit copy for the NMOS reference} 340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l9 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 580 200 0 0 {name=l10 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 620 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {unit NMOS diode, long for load matching} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit NMOS diode, long, so the loads run at a high overdrive and low gm} 640 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l13 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 880 200 0 0 {name=l14 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 920 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -52,37 +52,37 @@ T {unit diode for the steered tail half} 1240 240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Input stage
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=350u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {fixed tail part, 25 units} 40 640 0 0 0.15 0.15 {}
+T {fixed tail part, 35 units, 400 uA tail in all} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MT2 l=1u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 600 0 0 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 320 570 0 0 {name=l27 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 600 0 0 {name=l28 sig_type=std_logic lab=VDDA}
 T {steered tail part, 5 units, sets CM loop gain} 340 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=M1 l=0.5u w=700u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=M1 l=0.5u w=900u ng=45 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 0 {name=l29 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 580 600 0 0 {name=l30 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 570 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 600 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {near weak inversion for gm1, 2.3 mS} 640 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M2 l=0.5u w=700u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {near weak inversion, gm1 rises with the tail to keep GBW at the larger Cc} 640 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M2 l=0.5u w=900u ng=45 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l33 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 880 600 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 570 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 600 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {matched to M1} 940 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=2u w=150u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {load, 15 units, long for gain} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=2u w=150u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load, 20 units, long for low gm3 and noise} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=4u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 600 0 0 {name=l42 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1520 630 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -115,19 +115,19 @@ C {lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 970 0 0 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 1000 0 0 {name=l60 sig_type=std_logic lab=VDDA}
 T {matched to M7} 940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1200 1030 0 0 {name=l62 sig_type=std_logic lab=Z1}
-T {Miller cap 6 pF, sets GBW and noise} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=63.2u l=63.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 0 {name=l63 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1500 1030 0 0 {name=l64 sig_type=std_logic lab=Z2}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=72.97u l=72.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=Z1}
+C {lab_pin.sym} 1200 1030 0 0 {name=l62 sig_type=std_logic lab=OUTP}
+T {Miller cap 8 pF, sampled noise goes as 1/Cc} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=72.97u l=72.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 970 0 0 {name=l63 sig_type=std_logic lab=Z2}
+C {lab_pin.sym} 1500 1030 0 0 {name=l64 sig_type=std_logic lab=OUTN}
 T {matched to CC1} 1540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 970 0 0 {name=l65 sig_type=std_logic lab=Z1}
-C {lab_pin.sym} 1800 1030 0 0 {name=l66 sig_type=std_logic lab=OUTP}
-T {nulling resistor 1.2 kohm, zero moved into the left half plane} 1840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=4.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2100 970 0 0 {name=l67 sig_type=std_logic lab=Z2}
-C {lab_pin.sym} 2100 1030 0 0 {name=l68 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=4.3u model=rppd body=CMREF spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 970 0 0 {name=l65 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 1800 1030 0 0 {name=l66 sig_type=std_logic lab=Z1}
+T {nulling resistor 1.2 kohm on the X1 side, body at CMREF near its own level} 1840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=4.3u model=rppd body=CMREF spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 970 0 0 {name=l67 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2100 1030 0 0 {name=l68 sig_type=std_logic lab=Z2}
 T {matched to RZ1} 2140 1040 0 0 0.15 0.15 {}

@@ -9,7 +9,7 @@ S {}
 E {}
 
 T {----------------------------------------
-ilosa_ota2.sym  Two-stage Miller opamp of integrators 2 to 4
+ilosa_ota2.sym  Two-stage Miller opamp of integrator 2
 ----------------------------------------} 0 -170 0 0 0.2 0.2 {}
 L 4 -60 -20 60 -20 {}
 L 4 -60 90 60 90 {}

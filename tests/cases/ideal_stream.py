@@ -15,10 +15,13 @@ import numpy as np
 
 INPUT           = 0.3141
 PERIODS         = 288
+
+# drawn unit counts: Cs1/Ci1, Cs2/Ci2 and Cb2/Ci2, INT3 on 32 fF units
+# against Ci3 = 150 units, Cg 113 fF on 4.8 pF, and INT4
 A1              = 1 / 5
-A2_X1, A2_Y1    = 5 / 12, 5 / 24
-A3_X2, A3_Y1    = 9 / 16, 3 / 64
-A3_Y2, A3_X4    = 3 / 8, 0.0275 / (7 / 6)
+A2_X1, A2_Y1    = 3 / 8, 3 / 16
+A3_X2, A3_Y1    = 125 / 150, 47 / 150
+A3_Y2, A3_X4    = 56 / 150, 113 / 4800
 A4_X3, A4_Y2    = 7 / 6, 7 / 8
 FLASH_STEP      = 0.125
 
