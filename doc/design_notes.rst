@@ -222,13 +222,16 @@ absolute tolerances, KLU and rshunt 1e12, the power-up passed at all four
 corners in scratch runs of 8 to 40 periods, at about 18 CPU seconds a
 period. With those settings for the whole run, a run at reltol 1e-3 still
 stopped at period 33 at slow_cold, and one at reltol 1e-4 stopped at
-period 108 at fast_cold (node clk_b of the phase generator). mod_dc
-therefore runs the first 2 µs (the ramp and five more periods) at
-reltol 1e-4 with those settings and then switches, with ngspice's stop and
-resume, to the first build's reltol 1e-3 and default absolute tolerances,
-which had run 288 periods at tt and both slow corners in the first build's
-CI. The supplies are ideal sources at the pins, ramped over 1 µs, which
-removes one finite-impedance node from the power-up.
+period 108 at fast_cold (node clk_b of the phase generator). A run that
+powered up at reltol 1e-4 and then switched to reltol 1e-3 with ngspice's
+stop, option and resume kept the cost of the first settings after the
+switch, so the new option did not reach the running transient. mod_dc
+therefore runs at the first build's reltol 1e-3, with KLU, and feeds the
+supplies from ideal sources at the pins, ramped over 1 µs. With those
+settings a 40-period power-up at slow_cold passed (scratch run, first-build
+blocks), and one at fast_cold stopped at 0.86 µs before the level shifters
+powered up off (section 2.17). The CI run of this build shows whether the
+fast_cold runs now complete; if they do not, dc_tracking stays pending.
 
 2.19 Stage 2 without overload recovery
 --------------------------------------
@@ -310,15 +313,19 @@ slow_cold (int1_settle, 72.9 ns, schematic) with the tail MT1 raised to 36
 units, although ota1_ac looked fine. The loads (20 times MNR) fix the pair
 current, so MT1 alone supplied all of it, MT2 turned off and the SC CMFB
 had no range left. The pair current is now set through the load-to-MNR
-ratio, and MT2 keeps part of the tail. ota1 now has loads of 100/4 µm and
-Cc = 16 pF, which brought its share of the input noise from 10.6 to
-9.1 µV at fast_cold (schematic), at a GBW of 31 MHz at tt.
+ratio, and MT2 keeps part of the tail. Loads of 100/4 µm and Cc = 16 pF
+brought ota1's share of the input noise from 10.6 to 9.1 µV at fast_cold
+(noise, schematic), at a GBW of 31 MHz at tt. With INT1 extracted and its
+DAC select driven by cmp1, that ota1 missed the settling row (int1_settle:
+71.3 ns at slow_cold, and 69.7 ns at slow_hot with 0.85% left at the end
+of φ2). Cc went back to 12 pF, in two 6 pF units per side, and the loads
+stay at 100/4 µm.
 
 2.25 Drawing ota1 and INT1
 --------------------------
 
 The 12 pF Miller capacitor, 89.4 µm square, was over MIM.g, which limits
-one MIM to 5625 µm². Cc is drawn as two units per side. Where two
+one MIM to 5625 µm². Cc is drawn as two 6 pF units per side. Where two
 generated FETs of different heights abutted, Magic cut the contacts of each
 guard ring separately and the cuts landed too close (Cnt.b). The devices
 now sit 1 µm apart with a Metal1 strap in line with the lower ring. With
@@ -355,9 +362,8 @@ The circuit follows the revised coefficients, capacitors and timing of the
 architecture. The departures below remain.
 
 - ota1 drives its output PMOS devices through coupling capacitors (class-AB
-  output, section 2.9), and its Miller capacitor is 16 pF in two units per
-  side (section 2.24). Its GBW is 31 MHz at tt against the 36 MHz planned,
-  which the settling row still meets.
+  output, section 2.9), and its 12 pF Miller capacitor is drawn as two
+  units per side (section 2.25).
 - INT3 and INT4 use ilosa_ota3 in place of a scaled ota2 (section 2.20).
   From its mirror ratios ota3 draws about 0.49 mA in INT3 and 0.17 mA in
   INT4, about 2.2 mW against the 1.8 mW budget of both. This is an estimate
@@ -370,7 +376,7 @@ architecture. The departures below remain.
 - INT3's Cy1 is not on x2 in φ1, since its plate sits at VCM then, so the
   φ1 load of INT2 is Cx2 and its switches rather than the 5.5 pF planned.
 - mod_dc feeds VDDA and VDDD from ideal sources at the pins, ramped over
-  1 µs, and switches its simulator settings after 2 µs (section 2.18).
+  1 µs, and runs at reltol 1e-3 (section 2.18).
 - The flash row runs without mismatch in CI (section 2.23).
 
 4. Interstage gain
@@ -402,8 +408,8 @@ at 0.3141 FS, committed as tests/cases/ideal_dc_0p3141.txt with its
 generator, gives a residual of 0.0012% FS through the RTL, and 0.085% with
 stage 2 stuck.
 
-5. Whole-modulator run at tt
-============================
+5. Whole-modulator run of the first build
+=========================================
 
 The waveforms below come from the mod_dc deck at tt and 0.3141 FS, run
 for its first 48 of 288 periods with the integrator outputs, the phases at
@@ -480,17 +486,59 @@ the device count (the 15 delay gates of the phase generator, the
 comparator output buffers) and the points at the edges is the work left
 for R5.
 
-6. Open observations
+6. Whole-modulator runs of the second build
+===========================================
+
+6.1 Power-up and reset
+----------------------
+
+Supplies, references and input ramp from 0 V over 1 µs, reset is held for
+24 periods and the record starts 8 periods after its release. Every mod_dc
+run prints cm_release_mv, the largest distance of an integrator's output
+common mode from VCM at the reset release, and cm_offset_mv, the largest
+mean distance over the record. The figures of the CI runs are listed in
+section 6.3.
+
+6.2 Settings and run time
+-------------------------
+
+Over a 16-period profile at tt (scratch runs of the mod_dc deck on the
+first build's blocks, schematic, on a loaded machine), the first build's
+settings (gear, reltol 1e-3, sparse solver) took 313 CPU seconds at 389
+points a period with a quarter of the points rejected. KLU with abstol
+1e-9, vntol 1e-4 and chgtol 1e-13 took 161 seconds at 197 points a period,
+and method = trap with those tolerances about 100 seconds, but every
+setting faster than the first build's stopped with 'timestep too small' at
+one corner or another (section 2.18). The power-up at reltol 1e-4 with the
+looser tolerances costs about 18 CPU seconds a period and still stopped
+at fast_cold, so mod_dc keeps the first build's settings with KLU.
+
+6.3 Results of the CI run
+-------------------------
+
+The CI run of this build is the reference for the figures of the
+transistor rows. Its report (build/signoff/ilosa/report.json) holds each
+figure with its corner.
+
+7. Crossings
+============
+
+`make crossings` ran each block's shortest bench at cross_cold (ss, −40 C,
+VDDA 3.6 V, VDDD 1.08 V, res and cap bcs) and cross_hot (ff, 105 C,
+VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), schematic except ota1 and INT1,
+which are extracted. ota1_ac met its margins at both (84.3° and 87.3° at
+cross_cold, 85.0° and 88.1° at cross_hot, 84.1 and 83.8 dB of DC gain).
+
+8. Open observations
 ====================
 
 The points below were seen in the runs of this build and are not yet
 acted on.
 
-- ngspice warns that the body voltage of the rppd zero resistors in ota1
-  and ota2 exceeds the model's vmax (body at VSS, about 1.6 V across). The
-  body should move to a quieter, closer node when the opamps are drawn.
-- The complements P1B and P2DB of the phase path drive no switch gate in
-  INT1 to INT4, whose PMOS switches take P1DB and P2B.
-- ota2_ac draws 0.79 mA at slow_hot with its share of the bias, against
-  the 0.7 mA budget of ota2 in INT2.
-- The flash thresholds and offset are open (section 2.12).
+- The idle opamps that load the bias outputs in int1_settle and ota2_ac
+  have no common-mode loop, so their outputs sit wherever their offset
+  puts them. Only their bias branches matter to those benches.
+- The flash's neutralising devices add about 0.5 to 0.8 pF per side on x4
+  in φ2 and about 2 pF on STB (estimates, not measured). INT4's settling
+  with that load is covered only by the macro runs.
+- ota2 draws about 0.8 mA in INT2, at its budget.

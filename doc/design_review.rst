@@ -106,7 +106,7 @@ last column says whether that test exists in this release.
        3.6 V and VDDD 1.08 V.
      - medium
      - Both are run once outside CI as crossings before the corners close.
-     - Crossing runs (not run yet; they belong to the corner closure).
+     - Crossing runs of make crossings, recorded in the design notes.
 
 2. Cases from the second review
 ===============================
@@ -138,11 +138,10 @@ result.
        slow and fast corners, since H2 has a double zero at DC.
      - still open
      - A project row holding the in-band residual at 0.3141 FS to 0.02%
-       at every corner needs three more whole-macro runs. It is listed in
-       the pending list until the run time allows it. The case holds: the
-       CI run at slow_cold and −0.5 FS tracks to 0.018% FS but its residual
-       is 0.135% FS, against 0.002% at tt and slow_hot.
-     - Pending row residual_every_corner.
+       at every corner needs three more whole-macro runs, which the
+       120-minute CI limit does not hold. The causes of the slow_cold
+       residual of the first build are fixed (R22, R23 below).
+     - Pending key residual_every_corner.
    * - Q3
      - INT1 settling and opamp margin were judged only in φ2, while
        INT2's 6 pF loads INT1 in φ1.
@@ -158,3 +157,107 @@ result.
      - The search will use the full 0 to 200 kHz band outside the tone's
        bins. The rule is in the pending list with the trim flow.
      - Row trim_residual (model, not built yet).
+
+3. Findings of the review of the first build
+============================================
+
+The first transistor build was reviewed at its netlists, benches, run logs
+and design notes, and the coefficient set was run again in the ideal loop
+over tones across the band. A last review of the revised coefficients
+worked sections 2, 5 and 7 of the architecture by hand and in the ideal
+loop. The table keeps each finding with the test or run that covers it in
+this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At −1 dBFS the first set reached 0.82, 0.87 and 1.22 V on x2, x3
+       and x4 for tones above 50 kHz.
+     - high
+     - INT2 at 3/8 (Ci2 = 16 pF) and the revised INT3 inputs. The ideal
+       loop with the drawn counts keeps every integrator within 0.75 V
+       for tones from 1 to 190 kHz.
+     - Row integrator_swing over five tones (model, next build). The
+       transistor runs print peak_output_v at DC inputs.
+   * - R13
+     - The interstage gain depends on how the one-bit error is written.
+     - high
+     - E1 = y1 − (8/3)·x2 is fed at Cy1/DAC3 = 47/56, and H2's gain falls
+       from 8 to 5.97.
+     - Row interstage_gain from INT3's charge ratios (model, next build).
+       Both figures and their definitions are in the design notes.
+   * - R14
+     - A dead stage 2 passes every row off typical.
+     - high
+     - The slow_cold cause is fixed by R22 and R23. The project row that
+       would hold the 0.3141 FS residual at every corner needs three more
+       macro runs, which the 120-minute CI limit does not hold.
+     - Row function_typical at tt; pending key residual_every_corner for
+       the other corners.
+   * - R15
+     - One macro run took 59 CPU minutes and twelve are needed.
+     - high
+     - KLU and three phase complements fewer. The settings that halve the
+       run time stopped runs at every corner, so a run stays near an hour
+       of CPU, well above 20 minutes (open).
+     - Run time and reference comparison in the design notes (open).
+   * - R16
+     - At fast_cold the macro run stopped at 234 ns in the power-up.
+     - high
+     - Supplies ramped over 1 µs at the pins and phases that power up off.
+       Faster simulator settings stopped runs at other corners and were
+       not kept.
+     - Rows dc_tracking and residual_every_corner at fast_cold.
+   * - R17
+     - An error in Cs1/Ci1 or Cs2/Ci2 leaks through H1 and the code
+       cannot remove it.
+     - high
+     - The ±1.5% is injected in Cx2 and Cy1. The stage-1 ratios are built
+       from identical 4 pF and 1 pF units.
+     - Row sndr_injected and a project row on the stage-1 ratio errors
+       (model bench, next build).
+   * - R18
+     - INT3 at β ≈ 0.39 settled only to 0.6 to 3.3% at slow.
+     - high
+     - INT3 on 32 fF units with an opamp of its own.
+     - Bench int3_settle, project row int3_settling at both slow corners.
+   * - R19
+     - INT2 drives INT3's 11 pF in φ1 at β ≈ 0.94.
+     - medium
+     - INT3's halved capacitors, and ota2_ac judges φ1 with INT3's inputs
+       as its load.
+     - Bench ota2_ac, rows ota2_phase_margin and ota2_cm_phase_margin.
+   * - R20
+     - Cy1/DAC3 follows the choice of Cy1 and does not set the stage-2
+       noise.
+     - medium
+     - The row is judged on Cy1/DAC3 and β = 1/K is printed beside it.
+     - Row interstage_gain with the printed Ge et al. figure (model, next
+       build).
+   * - R21
+     - Twelve runs of 20 CPU minutes fill the cores for 30 minutes.
+     - low
+     - 20 CPU minutes a run is the bar and 13 the aim.
+     - Run time and CI time in the README.
+   * - R22
+     - Reset ended at period 8 with every output common mode below 0.3 V
+       at slow_cold.
+     - high
+     - VCM driven from a 250 Ω divider during reset, and 24 periods of
+       reset.
+     - cm_release_mv printed by every mod_dc run; rows
+       residual_every_corner and dc_tracking.
+   * - R23
+     - Once saturated, stage 2 stayed in a limit cycle.
+     - high
+     - ilosa_ovld resets INT3 and INT4 for one period after four
+       full-scale flash codes in a row.
+     - Bench mod_overload at slow_cold, project row stage2_recovery.
+       The model's burst test comes with the model.

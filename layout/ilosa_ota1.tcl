@@ -86,10 +86,10 @@ set xl [link $xl {VSS CMREF VCP X1 X2 OUTP OUTN}]
 
 set xc [expr {$xl + 4.0}]
 foreach {name side top bot} {
-  CC1A 72.8 X1 Z1
-  CC2A 72.8 X2 Z2
-  CC2B 72.8 X2 Z2
-  CC1B 72.8 X1 Z1
+  CC1A 63.05 X1 Z1
+  CC2A 63.05 X2 Z2
+  CC2B 63.05 X2 Z2
+  CC1B 63.05 X1 Z1
   CB1  30   X1 G7
   CB2  30   X2 G8
 } {

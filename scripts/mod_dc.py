@@ -50,15 +50,11 @@ OVERLOAD_TOTAL   = RESET_PERIODS + SETTLE + OVERLOAD_BEFORE + OVERLOAD_PERIODS +
 SWING_LIMIT      = 0.8             # V differential, every integrator
 SETTLED_TAIL     = 32
 
-# Run-time settings of this long transient, in two parts. The power-up runs
-# at the project's reltol 1e-4 with looser absolute tolerances and rshunt
-# (1 TOhm to ground at every node, so that the charge-only nodes between
-# open switches leave no singular matrix), because at reltol 1e-3 it stopped
-# with 'timestep too small' at three corners. From SWITCH on, the first
-# build's reltol 1e-3 with the default absolute tolerances holds.
-OPTIONS       = "reltol=1e-4 abstol=1e-9 vntol=1e-4 chgtol=1e-13 klu rshunt=1e12"
-SWITCH        = 2e-6
-RUN_OPTIONS   = "reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-14"
+# Run-time settings of this long transient: the first build's reltol 1e-3
+# in place of the project's 1e-4, with KLU. Looser absolute tolerances
+# halved the run time but stopped runs at every corner, during the power-up
+# or later ('timestep too small').
+OPTIONS       = "reltol=1e-3 klu"
 
 def environment(name: str) -> str:
     value = os.environ.get(name)
@@ -160,11 +156,7 @@ cy26 y2t6 0 10f
 set num_threads=1
 set wr_singlescale
 save v(clk) {decisions} {currents} {outputs}
-{probes[0]}stop when time > {SWITCH:.6g}
-tran 1n {stop:.6g} 0 2n uic
-delete all
-option {RUN_OPTIONS}
-resume
+{probes[0]}tran 1n {stop:.6g} 0 2n uic
 rusage all
 wrdata {table} v(clk) {decisions} {currents} {outputs}
 {probes[1]}print length(time)

@@ -42,7 +42,7 @@ C {lab_pin.sym} -80 190 0 0 {name=l6 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -80 200 0 0 {name=l7 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -80 210 0 0 {name=l8 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} -80 220 0 0 {name=l9 sig_type=std_logic lab=CMREF}
-T {Cc 16 pF, GBW 31 MHz at tt} 40 280 0 0 0.15 0.15 {}
+T {Cc 12 pF} 40 280 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: integrating capacitor and reset
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}

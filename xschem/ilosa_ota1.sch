@@ -115,19 +115,19 @@ C {lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=G8}
 C {lab_pin.sym} 920 970 0 0 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 1000 0 0 {name=l60 sig_type=std_logic lab=VDDA}
 T {matched to M7} 940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=63.05u l=63.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1200 1030 0 0 {name=l62 sig_type=std_logic lab=Z1}
-T {Miller cap 16 pF for noise, as two 8 pF units since MIM.g caps one MIM at 5625 um2} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+T {Miller cap 12 pF, as two 6 pF units since MIM.g caps one MIM at 5625 um2; 16 pF missed INT1 settling} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=63.05u l=63.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=l63 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1500 1030 0 0 {name=l64 sig_type=std_logic lab=Z2}
 T {matched to CC1} 1540 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=CC1B model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 1000 0 0 {name=CC1B model=cap_cmim w=63.05u l=63.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 970 0 0 {name=l81 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2400 1030 0 0 {name=l82 sig_type=std_logic lab=Z1}
 T {second unit of CC1} 2440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CC2B model=cap_cmim w=72.8u l=72.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CC2B model=cap_cmim w=63.05u l=63.05u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 970 0 0 {name=l83 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2700 1030 0 0 {name=l84 sig_type=std_logic lab=Z2}
 T {second unit of CC2} 2740 1040 0 0 0.15 0.15 {}

@@ -24,35 +24,44 @@ the switch gates and hv buffers down for the decisions.
 
 ## 1. Status
 
-The whole modulator is built on first-cut transistors and converts at the
-typical corner. The corners, mismatch and layout of INT1 are the next step,
-and the real-number model, the trim register and its flow, and the logic
-flow come after it. `signoff run signoff/ilosa.toml` ends SIGNOFF OPEN: every
-row that is not met yet, and every part that is not built yet, is listed in
+The whole modulator is built on transistors with the revised coefficients,
+and INT1 (ota1, its switches and a common-centroid capacitor array) is drawn
+in Magic and simulated from its extracted netlist. The real-number model,
+the trim register with its make target and the logic flow come next.
+`signoff run` ends SIGNOFF OPEN on signoff/ilosa.toml: every row that is not
+met yet, and every part that is not built yet, is listed in
 `signoff/pending` with its figure and reason.
 
 ## 2. Results
 
-The table lists the figures of the current build. All are from the
-schematic (no layout is drawn yet), and each names the bench that made it
-with `signoff sim signoff/ilosa.toml BENCH --corner CORNER`.
+The table lists the figures of the current build. Each names the bench
+that made it (`signoff sim signoff/ilosa.toml BENCH --corner CORNER`) and its
+view: ota1 and INT1 are extracted, the other blocks are schematics.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Run and view |
 |---|---|---|---|
-| ota1_dc_gain | ≥ 72 dB | 81.5 to 83.5 dB | ota1_ac, 4 corners and 8 seeds each |
-| ota1_phase_margin | ≥ 60° | 83.3° worst | ota1_ac, 4 corners and seeds, worse of φ1 and φ2 |
-| ota1_cm_phase_margin | ≥ 45° | 84.0° worst | ota1_ac, 4 corners and seeds |
-| ota2_phase_margin | ≥ 60° | 90.9° worst | ota2_ac, 4 corners |
-| ota2_cm_phase_margin | ≥ 45° | 89.2° worst | ota2_ac, 4 corners |
-| int1_settling | ≤ 70 ns | 49.4 ns (slow_hot), 51.5 ns (slow_cold) | int1_settle, φ2 73.0 and 73.9 ns wide |
-| function_typical | ≤ 0.02% FS | 0.0018% FS | mod_dc, tt, 0.3141 FS |
-| dc_tracking | ≤ 1% FS | 0.004% (tt), 0.011% (slow_hot), 0.018% (slow_cold, −0.5 FS); fast_cold does not run (pending) | mod_dc, 4 corners, ±0.5 FS |
-| analog_power | ≤ 10 mW | 7.49 mW | mod_dc, tt, ±0.5 FS |
-| input_noise | ≤ 25 µV | 23.1 to 24.7 µV, 26.3 µV at fast_cold (pending) | noise, 4 corners at 105 C, estimate from .noise and kT/C |
+| ota1_dc_gain | ≥ 72 dB | 83.6 to 85.8 dB | ota1_ac, 4 corners, 8 seeds at each, ota1 extracted |
+| ota1_phase_margin | ≥ 60° | 84.8° worst (slow_hot) | ota1_ac, 4 corners, ota1 extracted |
+| ota1_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota1_ac, 4 corners, ota1 extracted |
+| ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
+| ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
+| int1_settling | ≤ 70 ns | 59.6 ns (slow_hot), 57.4 ns (slow_cold) | int1_settle, INT1 extracted, DAC select driven by cmp1 |
+| int3_settling (project) | ≤ 0.2% | 0.020% (slow_hot), 0.073% (slow_cold) | int3_settle, schematic |
+| flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
+| input_noise | ≤ 25 µV | 22.5 (slow), 23.9 (tt), 25.27 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
+| function_typical, dc_tracking, analog_power, stage2_recovery | see signoff/ilosa.limits.toml | recorded by the CI run of this build | mod_dc and mod_overload, INT1 extracted |
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
-and of the logic flow have no bench yet and are pending.
+and of the logic flow have no bench yet and are pending. As drawn, stage 2
+receives the stage-1 error at Cy1/DAC3 = 0.84 of its full scale, and the
+Ge et al. figure β = 1/K is 0.167 (design notes, section 4).
+
+The INT1 layout, drawn by `make layout` from layout/ilosa_int1.tcl with
+ota1 from layout/ilosa_ota1.tcl, is shown below (KLayout rendering of the
+GDS). Its 4 pF Cs1 and 20 pF Ci1 units sit in one array ringed by dummies.
+
+![INT1 layout](doc/int1_layout.png)
 
 ## 3. Ports
 
@@ -75,27 +84,39 @@ of clk and gives dout[23:0] in two's complement, 1 FS = 2^17.
 On a fresh machine with the tools below, from the repository root:
 
 ```
-make          # every leaf-cell netlist and the NCF RTL
-make test     # the project's tests, then signoff run signoff/ilosa.toml
+make          # leaf-cell netlists, the NCF RTL and the INT1 layout
+make test     # the project's tests, then signoff run on each configuration
 ```
 
-The tools are xschem, ngspice, Icarus Verilog, Python 3 with NumPy and
-pytest, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), and
-`signoff`, the sign-off command of this project. Its last line is the
-verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list. `.ci/run` installs what is
-missing and runs `make test`.
+`make crossings` runs each block's shortest bench at the two corner
+crossings (slow and cold at the highest VDDA and lowest VDDD, fast and hot
+at the lowest VDDA, passives at the opposite extreme), outside CI.
+
+The tools are xschem, ngspice, Icarus Verilog, Magic, Netgen, KLayout,
+Python 3 with NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`
+(default `/opt/pdk`), and `signoff`, the sign-off command of this project.
+Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+`.ci/run` installs the missing tools from Debian's packages, except
+`signoff`, and runs `make test`.
+
+The configurations are signoff/ilosa.toml (the macro, kind models),
+signoff/ilosa_ota1.toml and signoff/ilosa_int1.toml (the drawn blocks, kind
+analog, with DRC, LVS and their rows on the extracted netlists).
 
 ## 5. Run time
 
-The whole-modulator bench mod_dc simulates 288 clock periods of about 800
-MOS (662 hv and 134 lv). It takes 366 to 389 time points a period at
-reltol 1e-3. One run alone took 58.8 CPU minutes at tt (the first typical
-build), and 72 to 79 CPU minutes when the runs of CI share the eight
-cores. `minutes` on mod_dc is set to 120, twice the lone run. The
-architecture planned about 700 MOS and 25 minutes, so the CI aim of
-30 minutes is missed. The whole CI run (`.ci/run` on a clean clone) took
-83 minutes on eight cores, inside the 120-minute limit.
+The whole-modulator bench mod_dc simulates 288 clock periods of about 940
+MOS, of which 140 lv MOS are the overload detector, at reltol 1e-3 with
+KLU (design notes, section 2.18). The first build took 366 to 389 time
+points a period, 5.6 Newton iterations a point and 58.8 CPU minutes for a
+lone run at tt. In a 16-period profile of this build's deck, the looser
+absolute tolerances halved the time (197 points a period), but every
+setting faster than reltol 1e-3 with the default tolerances stopped runs
+with 'timestep too small' at one corner or another, so a run stays near an
+hour of CPU, well above the 20 minutes aimed for. `minutes` on mod_dc is
+150, twice the run measured on a full machine. The whole CI run is
+recorded in design notes section 6.3.
 
 ## 6. Layout of the repository
 
@@ -103,9 +124,10 @@ architecture planned about 700 MOS and 25 minutes, so the CI aim of
 |---|---|
 | `xschem/` | leaf cells, one schematic a block |
 | `spice/` | phase path, the two stages and the macro, hand-written |
-| `benches/` | ngspice decks of the sign-off benches |
+| `layout/` | Magic Tcl scripts of ota1 and INT1, and the GDS post-step |
+| `benches/` | ngspice decks of the sign-off benches, and the crossing corners |
 | `scripts/` | the mod_dc command and its measurement code |
 | `rtl/` | the NCF |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
 | `tests/` | measurement tests, test cases and planted faults |
-| `doc/` | design notes and the review table |
+| `doc/` | design notes, the review table and the INT1 layout picture |
