@@ -318,8 +318,12 @@ brought ota1's share of the input noise from 10.6 to 9.1 µV at fast_cold
 (noise, schematic), at a GBW of 31 MHz at tt. With INT1 extracted and its
 DAC select driven by cmp1, that ota1 missed the settling row (int1_settle:
 71.3 ns at slow_cold, and 69.7 ns at slow_hot with 0.85% left at the end
-of φ2). Cc went back to 12 pF, in two 6 pF units per side, and the loads
-stay at 100/4 µm.
+of φ2). Cc went back to 12 pF, in two 6 pF units per side, with the loads
+at 100/4 µm, but the settling figures did not move (71.3 and 69.7 ns, with
+0.36% and 1.25% left at the end of φ2), while the schematic INT1 settled
+in 48.7 ns at slow_hot on the same bench. The cause lies in the drawn INT1
+or in the DAC timing of the repaired bench, not in ota1's bandwidth, and
+it is open (pending row int1_settling).
 
 2.25 Drawing ota1 and INT1
 --------------------------
