@@ -515,7 +515,12 @@ and method = trap with those tolerances about 100 seconds, but every
 setting faster than the first build's stopped with 'timestep too small' at
 one corner or another (section 2.18). The power-up at reltol 1e-4 with the
 looser tolerances costs about 18 CPU seconds a period and still stopped
-at fast_cold, so mod_dc keeps the first build's settings with KLU.
+at fast_cold, so mod_dc keeps the first build's settings with KLU. No
+tolerance setting was kept, so the reference comparison that a kept
+setting needs was not made. KLU changes the linear solver only; a
+full-length run of the same deck with and without it was started but not
+completed in this build, so its effect on the Hann mean and the residual
+is not recorded.
 
 6.3 Results of the CI run
 -------------------------
