@@ -11,7 +11,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/ilosa_*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test signoff crossings clean
+.PHONY: all netlists rtl test signoff crossings overload clean
 
 all: netlists rtl layout
 
@@ -61,6 +61,11 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner cross_cold,cross_hot \
 	    --samples 0 --out build/crossings/$$bench || exit 1; \
 	done
+
+# Stage-2 overload recovery, one macro run at slow_cold, outside CI.
+overload: all
+	signoff sim benches/overload.toml mod_overload --corner slow_cold \
+	  --out build/overload
 
 clean:
 	rm -rf build
