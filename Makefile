@@ -44,13 +44,18 @@ build/rtl/ilosa_ncf.vvp: $(RTL)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-# Every configuration is run, the drawn blocks first because they are short,
-# and the target fails if any verdict does.
-CONFIGS   := signoff/ilosa_ota1.toml signoff/ilosa_int1.toml signoff/ilosa.toml
-
+# Every configuration is run and the target fails if any verdict does. INT1
+# runs beside the macro, whose whole-modulator runs set the time, and its
+# report follows the macro's.
 test: all
 	python3 -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; \
+	signoff run signoff/ilosa_ota1.toml || status=1; \
+	signoff run signoff/ilosa_int1.toml > build/ilosa_int1.log 2>&1 & int1=$$!; \
+	signoff run signoff/ilosa.toml || status=1; \
+	wait $$int1 || status=1; \
+	cat build/ilosa_int1.log; \
+	exit $$status
 
 # Each block's shortest bench at the two corner crossings, outside CI.
 # Results land in build/crossings/BENCH/spec/table.md.

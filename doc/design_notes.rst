@@ -522,21 +522,54 @@ full-length run of the same deck with and without it was started but not
 completed in this build, so its effect on the Hann mean and the residual
 is not recorded.
 
-6.3 Results of the CI run
--------------------------
+6.3 Results of the clean-clone run
+----------------------------------
 
-The CI run of this build is the reference for the figures of the
-transistor rows. Its report (build/signoff/ilosa/report.json) holds each
-figure with its corner.
+A run of `signoff run signoff/ilosa.toml` on a clean clone of this build
+(INT1 and ota1 extracted, the rest schematic) gave the figures below for
+the whole modulator. Four of the nine mod_dc runs stopped with 'timestep
+too small'.
+
+=================  ===========================================================
+Run                Result
+=================  ===========================================================
+fast_cold ±0.5 FS  stopped in the power-up at 0.27 µs (node VREFP)
+tt +0.5 FS         stopped at 4.77 µs, period 30 (node RST_N)
+tt 0.3141 FS       stopped at 13.67 µs, period 87 (node RST_N)
+tt −0.5 FS,        still running when this note was written; their figures
+slow corners       are in that run's report
+=================  ===========================================================
+
+RST_N and CLK reach the macro through 50 Ω with nothing but gate
+capacitance behind them, and the overload detector's flip-flops now hang
+on both (their reset and clock inputs). Those nodes have time constants of
+well under a picosecond, and a stop in a scratch run at fast_cold named
+the phase generator's clk_b. The next attempt gives both pins the pad and
+routing capacitance that a real input has, which this build does not yet
+carry, because it needs full-length runs at every corner to show.
 
 7. Crossings
 ============
 
-`make crossings` ran each block's shortest bench at cross_cold (ss, −40 C,
-VDDA 3.6 V, VDDD 1.08 V, res and cap bcs) and cross_hot (ff, 105 C,
-VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), schematic except ota1 and INT1,
-which are extracted. ota1_ac met its margins at both (84.3° and 87.3° at
-cross_cold, 85.0° and 88.1° at cross_hot, 84.1 and 83.8 dB of DC gain).
+`make crossings` runs each block's shortest bench at cross_cold (ss,
+−40 C, VDDA 3.6 V, VDDD 1.08 V, res and cap bcs) and cross_hot (ff, 105 C,
+VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), with ota1 and INT1 extracted and
+the other blocks from the schematic. The table gives what ran on this
+build.
+
+===========  ==========  ===========================================
+Bench        Crossing    Result
+===========  ==========  ===========================================
+ota1_ac      cross_cold  84.1 dB, PM 77.1°, CM PM 85.6° (met)
+ota1_ac      cross_hot   83.8 dB, PM 79.9°, CM PM 86.8° (met)
+ota2_ac      cross_cold  81.9 dB, PM 101.0°, CM PM 87.4° (met)
+ota2_ac      cross_hot   84.0 dB, PM 111.2°, CM PM 89.3° (met)
+int1_settle  both        not measured: the runs timed out at 30 minutes
+                         while they shared the machine with a CI run
+===========  ==========  ===========================================
+
+int3_settle, flash, noise and bias_start were not run at the crossings,
+so the crossings stay in the pending list.
 
 8. Open observations
 ====================

@@ -41,16 +41,19 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | Row | Limit | Figure | Run and view |
 |---|---|---|---|
 | ota1_dc_gain | ≥ 72 dB | 83.6 to 85.8 dB | ota1_ac, 4 corners, 8 seeds at each, ota1 extracted |
-| ota1_phase_margin | ≥ 60° | 84.8° worst (slow_hot) | ota1_ac, 4 corners, ota1 extracted |
-| ota1_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota1_ac, 4 corners, ota1 extracted |
+| ota1_phase_margin | ≥ 60° | 78.3° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
+| ota1_cm_phase_margin | ≥ 45° | 84.8° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
 | ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
 | ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
-| int1_settling | ≤ 70 ns | 59.6 ns (slow_hot), 57.4 ns (slow_cold) | int1_settle, INT1 extracted, DAC select driven by cmp1 |
+| int1_settling | ≤ 70 ns | 69.7 ns (slow_hot), 71.3 ns (slow_cold), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
 | int3_settling (project) | ≤ 0.2% | 0.020% (slow_hot), 0.073% (slow_cold) | int3_settle, schematic |
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
-| input_noise | ≤ 25 µV | 22.5 (slow), 23.9 (tt), 25.27 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
+| input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.5 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
-| function_typical, dc_tracking, analog_power, stage2_recovery | see signoff/ilosa.limits.toml | recorded by the CI run of this build | mod_dc and mod_overload, INT1 extracted |
+| function_typical, dc_tracking, analog_power | see signoff/ilosa.limits.toml | design notes section 6.3 | mod_dc, INT1 extracted |
+
+Unless a row says otherwise, the figures are from the clean-clone run of
+`signoff run signoff/ilosa.toml` on this build.
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
 and of the logic flow have no bench yet and are pending. As drawn, stage 2
