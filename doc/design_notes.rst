@@ -527,7 +527,7 @@ is not recorded.
 
 A run of `signoff run signoff/ilosa.toml` on a clean clone of this build
 (INT1 and ota1 extracted, the rest schematic) gave the figures below for
-the whole modulator. Four of the nine mod_dc runs stopped with 'timestep
+the whole modulator. Five of the nine mod_dc runs stopped with 'timestep
 too small'.
 
 =================  ===========================================================
@@ -536,8 +536,10 @@ Run                Result
 fast_cold ±0.5 FS  stopped in the power-up at 0.27 µs (node VREFP)
 tt +0.5 FS         stopped at 4.77 µs, period 30 (node RST_N)
 tt 0.3141 FS       stopped at 13.67 µs, period 87 (node RST_N)
-tt −0.5 FS,        still running when this note was written; their figures
-slow corners       are in that run's report
+tt −0.5 FS         stopped at 15.31 µs, period 98 (node clk_b of the
+                   phase generator)
+slow corners       still running when this note was written; their figures
+                   are in that run's report
 =================  ===========================================================
 
 RST_N and CLK reach the macro through 50 Ω with nothing but gate
