@@ -85,7 +85,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 LAYOUTS    := build/layout/ilosa_ota1.gds build/layout/ilosa_int1.gds
 
-.PHONY: layout
+.PHONY: layout picture
 
 layout: $(LAYOUTS)
 
@@ -97,3 +97,7 @@ build/layout/%.gds: layout/%.tcl layout/ilosa_draw.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 build/layout/ilosa_int1.gds: build/layout/ilosa_ota1.gds
+
+# The README picture of INT1, a generated file kept in doc/
+picture: build/layout/ilosa_int1.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/int1_layout.png

@@ -16,6 +16,7 @@
 .csparam tstep = {tstep}
 .csparam tsearch = {tstep + 20n}
 .csparam tstop = {tstep + 1.5*tclk + 10n}
+.csparam tperiod = {tclk}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -133,6 +134,10 @@ let out2 = (err2 gt 1e-3*x1_step_v)*(time ge t_p2_rise)*(time le t_p2_end)
 let settle_phi2_ns = (vecmax(out2*time) - t_p2_rise)*1e9
 let settle_phi2_ns = settle_phi2_ns*(settle_phi2_ns gt 0)
 let end_error_pct = 100*abs(x1_end - x1_final)/x1_step_v
+* x1 still outside the band when phi2 ends has not settled in its phase at
+* all, so the figure becomes the whole clock period rather than the phase.
+let late2 = end_error_pct gt 0.1
+let settle_phi2_ns = settle_phi2_ns*(1 - late2) + 1e9*tperiod*late2
 
 * ----------------------------------------------------------------------------
 * phi1, voltage on the INT2 sampling capacitor

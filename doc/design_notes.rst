@@ -359,6 +359,102 @@ capacitor instance of INT1, which the extracted netlist does not have. It
 now reads Cs1 at its labelled plate nets, which moves Cs1's kT/C by about
 0.3% through the 55 mΩ series resistance of cap_cmim.
 
+2.28 INT1 settling figure held at the φ2 length
+-----------------------------------------------
+
+int1_settle reports the last time in φ2 at which x1 is more than 0.1% of
+its step away from the value that INT2 samples at the end of the next φ1.
+Whenever x1 is still outside that band 1 ns before φ2 ends, the figure is
+simply the φ2 length less 1 ns (69.7 ns at slow_hot, 71.3 ns at
+slow_cold), which is why the earlier attempts on ota1's Cc left it
+unchanged. The bench's end_error_pct gives the distance that is left. On
+the current bench (signoff sim signoff/ilosa_int1.toml int1_settle, this
+build) it is 1.25% at slow_hot with INT1 extracted, and 0.17% at slow_hot
+with the schematic INT1 (run with --schematic), so the schematic misses the
+row as well, and the 48.7 ns quoted for the schematic in section 2.24 came
+from an older version of the bench.
+
+In the extracted INT1 each summing node and output does not see the same
+neighbours as its partner. The M3 tracks of the switch row run the whole
+width of the cell at 1 µm pitch, about 65 fF between neighbours, and the
+track order put SUMN between VDDA and SUMP and put OUTN beside the top and
+bottom plates of the P side. Extracted, SUMN carried about 0.64 pF and
+SUMP about 0.47 pF, and OUTN coupled 69 fF into TOPP and 71 fF into BSP. A
+mirrored track order (each summing node between its own output and a
+static net, each top plate between two static nets) passed DRC and LVS,
+balanced the switch-row loads to within about 10% and left the
+asymmetries inside the ota1 cell (SUMN to OUTN 44 fF, OUTP to X2 73 fF).
+With the 4 µm leaks of section 2.30 it moved the end error to 0.44% at
+slow_hot and 0.81% at slow_cold (from 1.25% and 0.36%), and ota1's share of the noise at fast_cold from 8.05 to
+8.39 µV (input_noise 25.54 to 25.65 µV). That is not a fix, so the drawn
+tracks are as before. x1 ended φ2 beyond its final value by 0.7 to 5 mV
+and relaxed in φ1 by an amount that changed with the corner, which pointed
+at a slow settling component of ota1 rather than at a fixed charge
+(section 2.30).
+
+2.30 Slow tail from the class-AB drive of ota1
+----------------------------------------------
+
+ota1's output PMOS devices take their gates from the first stage through
+1.4 pF (CB1, CB2) and their bias through 1/4 µm PMOS leaks (MRB1, MRB2) of
+about 150 kΩ. That RC of about 0.2 µs puts a pole-zero pair near 1 MHz,
+inside the loop bandwidth, and its slow recovery is what x1 still carried
+at the end of φ2. Scratch runs of int1_settle with the schematic INT1 at
+slow_hot and the leak varied gave these end errors.
+
+=================  ==================
+MRB1, MRB2 (W/L)   End error
+=================  ==================
+4 µm / 1 µm        0.67% (overshoot)
+1 µm / 1 µm        0.32% (overshoot)
+1 µm / 4 µm        0.17% (overshoot)
+1 µm / 16 µm       0.07% (short)
+1 µm / 40 µm       0.16% (short)
+=================  ==================
+
+The leaks are now 1/16 µm in the schematic and the layout. With INT1
+extracted the end error fell from 1.25% to 0.53% at slow_hot and from
+0.36% to 0.19% at slow_cold (signoff run signoff/ilosa_int1.toml), so the
+row is still missed. ota1 still ends SIGNOFF PASS on its own configuration,
+and its share of the noise at fast_cold went from 8.05 to 8.09 µV. The
+extracted INT1 still overshoots where the schematic now falls short, so
+the rest of the error lies in the drawn cell.
+
+2.29 Whole-macro stops at reltol 1e-3
+-------------------------------------
+
+With 2 pF of pad and trace capacitance on CLK and RST_N, the stops of the
+tt runs moved but did not go away: −0.5 FS stopped at 1.56 µs in the
+power-up (node clk_b of the phase generator) and +0.5 FS at 7.03 µs,
+period 45 (node VCM), where both had run to periods 98 and 30 without the
+capacitance (signoff sim of mod_dc, this build). Most stops of this build
+and the last fall within a nanosecond after a clock edge, when the phase
+generator, the comparators and their latches switch, or during a level
+shifter's flip in the power-up. At fast_cold every variant stopped within
+the first 2.1 µs, as the table lists (scratch copies of the mod_dc deck,
+gear and reltol 1e-3 unless stated).
+
+=============================================  ======================
+Variant                                        Stop
+=============================================  ======================
+supplies and references ramped together        1.02 µs, VINP
+the same with method = trap                    1.02 µs, VINP
+references ramped after the supplies           1.80 µs, VINP
+clock held until 2 µs                          0.54 µs, VREFP
+the same with rshunt = 1e12                    0.54 µs, VREFP
+the same with method = trap                    2.00 µs, VREFP
+VDDD ramped before VDDA                        0.70 µs, RST_N
+VDDD before VDDA, clock held until 2 µs        2.08 µs, VINP
+=============================================  ======================
+
+With the clock held, the stop at 0.54 µs came while the bias start-up
+released and the P2 and P2D level shifters flipped, at VDDD ≈ 0.7 V. The
+node that ngspice names is the one with the largest Newton step and says
+little about the cause. The tool notes' remedy, reltol 1e-4, costs about
+2.5 times the CPU and still stopped at period 108 at fast_cold (section
+2.18). The capacitance on CLK and RST_N is kept, because a real pad has
+it.
+
 3. Departures from the architecture
 ===================================
 
@@ -513,42 +609,57 @@ points a period with a quarter of the points rejected. KLU with abstol
 1e-9, vntol 1e-4 and chgtol 1e-13 took 161 seconds at 197 points a period,
 and method = trap with those tolerances about 100 seconds, but every
 setting faster than the first build's stopped with 'timestep too small' at
-one corner or another (section 2.18). The power-up at reltol 1e-4 with the
-looser tolerances costs about 18 CPU seconds a period and still stopped
-at fast_cold, so mod_dc keeps the first build's settings with KLU. No
-tolerance setting was kept, so the reference comparison that a kept
-setting needs was not made. KLU changes the linear solver only; a
-full-length run of the same deck with and without it was started but not
-completed in this build, so its effect on the Hann mean and the residual
-is not recorded.
+one corner or another (section 2.18).
 
-6.3 Results of the clean-clone run
-----------------------------------
+A 40-period profile of this build at tt (scratch copies of the mod_dc
+deck, INT1 extracted, on a machine shared with six to ten other runs) gave
+the figures below. About 80% of the points lie in the 10 ns after each
+clock edge, where the phase generator, the level shifters, the comparators
+and the switches act one after the other, so the 2 ns step limit between
+edges costs little.
 
-A run of `signoff run signoff/ilosa.toml` on a clean clone of this build
-(INT1 and ota1 extracted, the rest schematic) gave the figures below for
-the whole modulator. Five of the nine mod_dc runs stopped with 'timestep
-too small'.
+================================  =========  ==============  ==========
+Setting                           CPU s      Points/period   Newton it.
+================================  =========  ==============  ==========
+gear, reltol 1e-3, KLU            1054       401             91 394
+the same, 2 pF on CLK and RST_N   1039       406             91 625
+the same, 5 ns step limit         1007       373             88 500
+method = trap                     684        254             59 982
+trap with the looser tolerances   stopped at 0.94 µs
+================================  =========  ==============  ==========
+
+Trap stopped both slow_cold runs in the reset (2.90 and 4.62 µs, node
+VREFP) and was not kept, so no reference comparison was made. mod_dc runs
+gear at reltol 1e-3 with KLU. Each whole run of this build advanced about
+0.55 CPU minutes a period on the shared machine, so a run of 288 periods
+takes two to three CPU hours. CI cannot hold nine such runs, and mod_dc
+carries a 50-minute limit that ends them with a time-out (README, run
+time).
+
+6.3 Runs of this build
+----------------------
+
+The runs below are `signoff sim signoff/ilosa.toml mod_dc` outside CI, with
+INT1 and ota1 extracted and the rest from the schematics, 2 pF on CLK and
+RST_N, and ota1's 4 µm bias leaks of before section 2.30.
 
 =================  ===========================================================
 Run                Result
 =================  ===========================================================
-fast_cold ±0.5 FS  stopped in the power-up at 0.27 µs (node VREFP)
-tt +0.5 FS         stopped at 4.77 µs, period 30 (node RST_N)
-tt 0.3141 FS       stopped at 13.67 µs, period 87 (node RST_N)
-tt −0.5 FS         stopped at 15.31 µs, period 98 (node clk_b of the
-                   phase generator)
-slow corners       still running when this note was written; their figures
-                   are in that run's report
+fast_cold ±0.5 FS  stopped at 0.94 and 1.02 µs in the power-up (node VINP)
+tt −0.5 FS         stopped at 1.56 µs, period 10 (node clk_b)
+tt +0.5 FS         stopped at 7.03 µs, period 45 (node VCM)
+slow_hot +0.5 FS   stopped at 9.84 µs, period 63 (node RST_N)
+slow_cold +0.5 FS  stopped at 9.69 µs, period 62 (node RST_N)
+tt 0.3141 FS,      still running when this note was written
+slow corners
+−0.5 FS
 =================  ===========================================================
 
-RST_N and CLK reach the macro through 50 Ω with nothing but gate
-capacitance behind them, and the overload detector's flip-flops now hang
-on both (their reset and clock inputs). Those nodes have time constants of
-well under a picosecond, and a stop in a scratch run at fast_cold named
-the phase generator's clk_b. The next attempt gives both pins the pad and
-routing capacitance that a real input has, which this build does not yet
-carry, because it needs full-length runs at every corner to show.
+In the slow_hot run at +0.5 FS, read 0.9 of a period after each rising
+clock edge from period 26 to the stop, the output common modes of all four
+integrators stayed within 41 mV of VCM, the differential outputs within
+±0.61 V, and the flash gave code 0 or 7 in 11 of the 37 periods.
 
 7. Crossings
 ============
@@ -556,22 +667,34 @@ carry, because it needs full-length runs at every corner to show.
 `make crossings` runs each block's shortest bench at cross_cold (ss,
 −40 C, VDDA 3.6 V, VDDD 1.08 V, res and cap bcs) and cross_hot (ff, 105 C,
 VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), with ota1 and INT1 extracted and
-the other blocks from the schematic. The table gives what ran on this
-build.
+the other blocks from the schematic. The table gives the runs of this
+build (signoff sim benches/crossings.toml BENCH --samples 0), with ota1's
+16 µm bias leaks (section 2.30).
 
 ===========  ==========  ===========================================
 Bench        Crossing    Result
 ===========  ==========  ===========================================
-ota1_ac      cross_cold  84.1 dB, PM 77.1°, CM PM 85.6° (met)
-ota1_ac      cross_hot   83.8 dB, PM 79.9°, CM PM 86.8° (met)
-ota2_ac      cross_cold  81.9 dB, PM 101.0°, CM PM 87.4° (met)
-ota2_ac      cross_hot   84.0 dB, PM 111.2°, CM PM 89.3° (met)
-int1_settle  both        not measured: the runs timed out at 30 minutes
-                         while they shared the machine with a CI run
+ota1_ac      cross_cold  84.1 dB, PM 76.2°, CM PM 87.4° (met)
+ota1_ac      cross_hot   83.8 dB, PM 79.2°, CM PM 88.3° (met)
+ota2_ac      cross_cold  81.9 dB, PM 101.0°, CM PM 87.4° (met, run
+                         before section 2.30, ota2 is unchanged)
+ota2_ac      cross_hot   84.0 dB, PM 111.2°, CM PM 89.3° (met, as above)
+int1_settle  cross_cold  not settled inside φ2, 0.18% of the step left
+                         (missed, as at the locked slow corners)
+int1_settle  cross_hot   not settled inside φ2, 0.23% left (missed)
+int3_settle  cross_cold  0.169% (met, limit 0.2%)
+int3_settle  cross_hot   0.009% (met)
+flash        cross_cold  11.25 mV (met)
+flash        cross_hot   5.25 mV (met)
+noise        cross_cold  25.45 µV at 105 C (missed)
+noise        cross_hot   22.96 µV at 105 C (met)
+bias_start   both        10.57 to 10.82 µA, both ramps (met)
 ===========  ==========  ===========================================
 
-int3_settle, flash, noise and bias_start were not run at the crossings,
-so the crossings stay in the pending list.
+The noise runs used ota1's 4 µm leaks, which change the noise
+at fast_cold by 0.04 µV (section 2.30). The two misses are those of the
+rows int1_settling and input_noise at the locked corners, and they stay
+in the pending list under the key crossings until those rows are met.
 
 8. Open observations
 ====================

@@ -205,15 +205,17 @@ this build.
      - One macro run took 59 CPU minutes and twelve are needed.
      - high
      - KLU and three phase complements fewer. The settings that halve the
-       run time stopped runs at every corner, so a run stays near an hour
-       of CPU, well above 20 minutes (open).
-     - Run time and reference comparison in the design notes (open).
+       run time (trapezoidal integration, looser tolerances) stopped runs,
+       and with INT1 extracted a run takes two to three CPU hours, so CI
+       cuts the runs at 50 minutes (open).
+     - Run time in the README and design notes section 6.2 (open).
    * - R16
      - At fast_cold the macro run stopped at 234 ns in the power-up.
      - high
      - Supplies ramped over 1 µs at the pins and phases that power up off.
        Faster simulator settings stopped runs at other corners and were
-       not kept.
+       not kept. Eight power-up variants still stop at fast_cold within
+       2.1 µs (open, design notes section 2.29).
      - Rows dc_tracking and residual_every_corner at fast_cold.
    * - R17
      - An error in Cs1/Ci1 or Cs2/Ci2 leaks through H1 and the code

@@ -27,8 +27,8 @@ track_set lower 13.0 {VSS CMREF VCP CMFB X1 X2 OUTP OUTN Z1 Z2}
 
 set x 0.0
 foreach {name w l nf g d s set} {
-  MRB1  1   4   1  VSS   G7   IB   upper
-  MRB2  1   4   1  VSS   G8   IB   upper
+  MRB1  1   16  1  VSS   G7   IB   upper
+  MRB2  1   16  1  VSS   G8   IB   upper
   MB    10  1   1  IB    IB   VDDA upper
   MBN   10  1   1  IB    CMREF VDDA upper
   MCD   10  1   1  VCP   VCP  VDDA upper

@@ -51,9 +51,9 @@ SWING_LIMIT      = 0.8             # V differential, every integrator
 SETTLED_TAIL     = 32
 
 # Run-time settings of this long transient: the first build's reltol 1e-3
-# in place of the project's 1e-4, with KLU. Looser absolute tolerances
-# halved the run time but stopped runs at every corner, during the power-up
-# or later ('timestep too small').
+# in place of the project's 1e-4, with KLU. Trapezoidal integration and
+# looser absolute tolerances were faster but stopped runs with 'timestep
+# too small' (trap at slow_cold in the reset, the tolerances in the power-up).
 OPTIONS       = "reltol=1e-3 klu"
 
 def environment(name: str) -> str:
@@ -138,6 +138,10 @@ vclk_src  clk     0 pulse(0 {{vddd}} 0 1n 1n {{tclk/2 - 1n}} {{tclk}})
 rclk      clk     CLK 50
 vrst_src  rst_s   0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
 rrst      rst_s   RST_N 50
+
+* pad and board trace of the digital inputs
+cclk      CLK     0 2p
+crst      RST_N   0 2p
 cvcm      VCM     0 2p
 
 * macro and the NCF register inputs it drives

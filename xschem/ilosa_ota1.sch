@@ -153,13 +153,13 @@ C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=CB2 model=cap_cmim w=30u l=30u m=1
 C {lab_pin.sym} 300 1370 0 0 {name=l71 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 300 1430 0 0 {name=l72 sig_type=std_logic lab=G8}
 T {matched to CB1} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MRB1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MRB1 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l73 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 580 1400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1430 0 0 {name=l75 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 620 1400 0 0 {name=l76 sig_type=std_logic lab=VDDA}
-T {bias leak, about 150 kohm, corner far above the dominant pole} 640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MRB2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias leak, about 0.6 Mohm; at 4 um the gate recovered in 0.2 us and left 0.17% of the INT1 step at slow_hot} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MRB2 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 0 {name=l77 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 880 1400 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1430 0 0 {name=l79 sig_type=std_logic lab=G8}

@@ -45,7 +45,7 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | ota1_cm_phase_margin | ≥ 45° | 84.8° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
 | ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
 | ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
-| int1_settling | ≤ 70 ns | 69.7 ns (slow_hot), 71.3 ns (slow_cold), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
+| int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.53% and 0.19% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
 | int3_settling (project) | ≤ 0.2% | 0.020% (slow_hot), 0.073% (slow_cold) | int3_settle, schematic |
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
 | input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.5 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
@@ -61,8 +61,9 @@ receives the stage-1 error at Cy1/DAC3 = 0.84 of its full scale, and the
 Ge et al. figure β = 1/K is 0.167 (design notes, section 4).
 
 The INT1 layout, drawn by `make layout` from layout/ilosa_int1.tcl with
-ota1 from layout/ilosa_ota1.tcl, is shown below (KLayout rendering of the
-GDS). Its 4 pF Cs1 and 20 pF Ci1 units sit in one array ringed by dummies.
+ota1 from layout/ilosa_ota1.tcl, is shown below. The picture is generated
+from the GDS by `make picture` (layout/picture.py, KLayout). Its 4 pF Cs1
+and 20 pF Ci1 units sit in one array ringed by dummies.
 
 ![INT1 layout](doc/int1_layout.png)
 
@@ -109,17 +110,22 @@ analog, with DRC, LVS and their rows on the extracted netlists).
 
 ## 5. Run time
 
-The whole-modulator bench mod_dc simulates 288 clock periods of about 940
-MOS, of which 140 lv MOS are the overload detector, at reltol 1e-3 with
-KLU (design notes, section 2.18). The first build took 366 to 389 time
-points a period, 5.6 Newton iterations a point and 58.8 CPU minutes for a
-lone run at tt. In a 16-period profile of this build's deck, the looser
-absolute tolerances halved the time (197 points a period), but every
-setting faster than reltol 1e-3 with the default tolerances stopped runs
-with 'timestep too small' at one corner or another, so a run stays near an
-hour of CPU, well above the 20 minutes aimed for. `minutes` on mod_dc is
-150, twice the run measured on a full machine. The whole CI run is
-recorded in design notes section 6.3.
+The whole-modulator bench mod_dc simulates 288 clock periods of 1183 MOS:
+INT1 extracted (244, one device a finger), the rest from the schematics,
+with 288 lv MOS in the phase generator and the overload detector. It runs
+at reltol 1e-3 with KLU (design notes, sections 2.18 and 2.29). In a
+40-period profile of this build at tt (scratch copies of the mod_dc deck,
+on a machine shared with six to ten other runs), gear took 1054 CPU
+seconds at 401 accepted points a period, a quarter of the points rejected
+and 4.2 Newton iterations a point; trapezoidal integration took 684 s, and
+a 5 ns step limit in place of 2 ns 1007 s. Trap stopped the slow_cold runs
+in the reset, so gear stays. A whole run therefore takes two to three CPU
+hours on this build, against the 20 minutes aimed for, and CI cannot hold
+the nine runs of the locked rows. `minutes` on mod_dc is 50, so those runs
+end with a time-out and CI ends inside its 120-minute limit; the rows they
+feed stay pending, and the whole-run figures in design notes section 6 come
+from runs outside CI. The CI run of this build is recorded in design notes
+section 6.3.
 
 ## 6. Layout of the repository
 
