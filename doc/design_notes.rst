@@ -384,15 +384,16 @@ mirrored track order (each summing node between its own output and a
 static net, each top plate between two static nets) passed DRC and LVS,
 balanced the switch-row loads to within about 10% and left the
 asymmetries inside the ota1 cell (SUMN to OUTN 44 fF, OUTP to X2 73 fF).
-With the 4 µm leaks of section 2.30 it moved the end error to 0.44% at
-slow_hot and 0.81% at slow_cold (from 1.25% and 0.36%), and ota1's share of the noise at fast_cold from 8.05 to
-8.39 µV (input_noise 25.54 to 25.65 µV). That is not a fix, so the drawn
+With the 4 µm leaks of section 2.29 it moved the end error to 0.44% at
+slow_hot and 0.81% at slow_cold (from 1.25% and 0.36%), and ota1's share
+of the noise at fast_cold from 8.05 to 8.39 µV (input_noise 25.54 to
+25.65 µV). That is not a fix, so the drawn
 tracks are as before. x1 ended φ2 beyond its final value by 0.7 to 5 mV
 and relaxed in φ1 by an amount that changed with the corner, which pointed
 at a slow settling component of ota1 rather than at a fixed charge
-(section 2.30).
+(section 2.29).
 
-2.30 Slow tail from the class-AB drive of ota1
+2.29 Slow tail from the class-AB drive of ota1
 ----------------------------------------------
 
 ota1's output PMOS devices take their gates from the first stage through
@@ -420,7 +421,7 @@ and its share of the noise at fast_cold went from 8.05 to 8.09 µV. The
 extracted INT1 still overshoots where the schematic now falls short, so
 the rest of the error lies in the drawn cell.
 
-2.29 Whole-macro stops at reltol 1e-3
+2.30 Whole-macro stops at reltol 1e-3
 -------------------------------------
 
 With 2 pF of pad and trace capacitance on CLK and RST_N, the stops of the
@@ -625,13 +626,13 @@ gear, reltol 1e-3, KLU            1054       401             91 394
 the same, 2 pF on CLK and RST_N   1039       406             91 625
 the same, 5 ns step limit         1007       373             88 500
 method = trap                     684        254             59 982
-trap with the looser tolerances   stopped at 0.94 µs
+trap with the looser tolerances   stopped    at 0.94 µs
 ================================  =========  ==============  ==========
 
 Trap stopped both slow_cold runs in the reset (2.90 and 4.62 µs, node
 VREFP) and was not kept, so no reference comparison was made. mod_dc runs
-gear at reltol 1e-3 with KLU. Each whole run of this build advanced about
-0.55 CPU minutes a period on the shared machine, so a run of 288 periods
+gear at reltol 1e-3 with KLU. Each whole run of this build took 0.55 to
+0.65 CPU minutes a period on the shared machine, so a run of 288 periods
 takes two to three CPU hours. CI cannot hold nine such runs, and mod_dc
 carries a 50-minute limit that ends them with a time-out (README, run
 time).
@@ -639,27 +640,49 @@ time).
 6.3 Runs of this build
 ----------------------
 
-The runs below are `signoff sim signoff/ilosa.toml mod_dc` outside CI, with
-INT1 and ota1 extracted and the rest from the schematics, 2 pF on CLK and
-RST_N, and ota1's 4 µm bias leaks of before section 2.30.
+The first runs below are `signoff sim signoff/ilosa.toml mod_dc` outside
+CI, with INT1 and ota1 extracted and the rest from the schematics, 2 pF on
+CLK and RST_N, and ota1's 4 µm bias leaks of before section 2.29.
 
 =================  ===========================================================
 Run                Result
 =================  ===========================================================
-fast_cold ±0.5 FS  stopped at 0.94 and 1.02 µs in the power-up (node VINP)
+fast_cold +0.5 FS  stopped at 1.02 µs in the power-up (node VINP, scratch
+                   copy of the same deck)
 tt −0.5 FS         stopped at 1.56 µs, period 10 (node clk_b)
 tt +0.5 FS         stopped at 7.03 µs, period 45 (node VCM)
+tt 0.3141 FS       stopped at 28.28 µs, period 181 (node clk_b), after 116
+                   CPU minutes (scratch copy of the same deck)
 slow_hot +0.5 FS   stopped at 9.84 µs, period 63 (node RST_N)
 slow_cold +0.5 FS  stopped at 9.69 µs, period 62 (node RST_N)
-tt 0.3141 FS,      still running when this note was written
-slow corners
-−0.5 FS
+slow −0.5 FS       both ended by hand after about 100 CPU minutes, before
+                   the end of their record, to free the machine
 =================  ===========================================================
 
 In the slow_hot run at +0.5 FS, read 0.9 of a period after each rising
 clock edge from period 26 to the stop, the output common modes of all four
 integrators stayed within 41 mV of VCM, the differential outputs within
 ±0.61 V, and the flash gave code 0 or 7 in 11 of the 37 periods.
+
+The clean-clone `.ci/run` of this build, with the 16 µm leaks, took 55
+minutes and ended SIGNOFF OPEN on signoff/ilosa.toml. Its mod_dc runs
+ended as listed below.
+
+=================  ===========================================================
+Run in CI          Result
+=================  ===========================================================
+fast_cold ±0.5 FS  stopped at 0.86 µs in the power-up (node VINP)
+tt −0.5 FS         stopped at 8.59 µs, period 55 (node clk_b)
+tt 0.3141 FS       stopped at 3.13 µs, period 20 (node clk_b)
+tt +0.5 FS         stopped at 5.16 µs, period 33 (node RST_N)
+slow_hot ±0.5 FS   ended at the 50-minute limit
+slow_cold −0.5 FS  ended at the 50-minute limit
+slow_cold +0.5 FS  stopped at 6.88 µs, period 44 (node RST_N)
+=================  ===========================================================
+
+The overload run (benches/overload.toml) stopped at the same 6.88 µs as
+the slow_cold run at +0.5 FS, whose deck it shares up to the overload at
+period 48, so stage-2 recovery is not shown yet.
 
 7. Crossings
 ============
@@ -669,7 +692,7 @@ integrators stayed within 41 mV of VCM, the differential outputs within
 VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), with ota1 and INT1 extracted and
 the other blocks from the schematic. The table gives the runs of this
 build (signoff sim benches/crossings.toml BENCH --samples 0), with ota1's
-16 µm bias leaks (section 2.30).
+16 µm bias leaks (section 2.29).
 
 ===========  ==========  ===========================================
 Bench        Crossing    Result
@@ -677,7 +700,7 @@ Bench        Crossing    Result
 ota1_ac      cross_cold  84.1 dB, PM 76.2°, CM PM 87.4° (met)
 ota1_ac      cross_hot   83.8 dB, PM 79.2°, CM PM 88.3° (met)
 ota2_ac      cross_cold  81.9 dB, PM 101.0°, CM PM 87.4° (met, run
-                         before section 2.30, ota2 is unchanged)
+                         before section 2.29, ota2 is unchanged)
 ota2_ac      cross_hot   84.0 dB, PM 111.2°, CM PM 89.3° (met, as above)
 int1_settle  cross_cold  not settled inside φ2, 0.18% of the step left
                          (missed, as at the locked slow corners)
@@ -691,8 +714,8 @@ noise        cross_hot   22.96 µV at 105 C (met)
 bias_start   both        10.57 to 10.82 µA, both ramps (met)
 ===========  ==========  ===========================================
 
-The noise runs used ota1's 4 µm leaks, which change the noise
-at fast_cold by 0.04 µV (section 2.30). The two misses are those of the
+The noise runs used ota1's 4 µm leaks; the 16 µm leaks moved the
+noise at fast_cold by 0.04 µV (section 2.29). The two misses are those of the
 rows int1_settling and input_noise at the locked corners, and they stay
 in the pending list under the key crossings until those rows are met.
 

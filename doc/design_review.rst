@@ -215,7 +215,7 @@ this build.
      - Supplies ramped over 1 µs at the pins and phases that power up off.
        Faster simulator settings stopped runs at other corners and were
        not kept. Eight power-up variants still stop at fast_cold within
-       2.1 µs (open, design notes section 2.29).
+       2.1 µs (open, design notes section 2.30).
      - Rows dc_tracking and residual_every_corner at fast_cold.
    * - R17
      - An error in Cs1/Ci1 or Cs2/Ci2 leaks through H1 and the code

@@ -41,14 +41,14 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | Row | Limit | Figure | Run and view |
 |---|---|---|---|
 | ota1_dc_gain | ≥ 72 dB | 83.6 to 85.8 dB | ota1_ac, 4 corners, 8 seeds at each, ota1 extracted |
-| ota1_phase_margin | ≥ 60° | 78.3° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
-| ota1_cm_phase_margin | ≥ 45° | 84.8° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
+| ota1_phase_margin | ≥ 60° | 77.7° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
+| ota1_cm_phase_margin | ≥ 45° | 87.1° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
 | ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
 | ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
 | int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.53% and 0.19% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
 | int3_settling (project) | ≤ 0.2% | 0.020% (slow_hot), 0.073% (slow_cold) | int3_settle, schematic |
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
-| input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.5 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
+| input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
 | function_typical, dc_tracking, analog_power | see signoff/ilosa.limits.toml | design notes section 6.3 | mod_dc, INT1 extracted |
 
@@ -112,20 +112,22 @@ analog, with DRC, LVS and their rows on the extracted netlists).
 
 The whole-modulator bench mod_dc simulates 288 clock periods of 1183 MOS:
 INT1 extracted (244, one device a finger), the rest from the schematics,
-with 288 lv MOS in the phase generator and the overload detector. It runs
-at reltol 1e-3 with KLU (design notes, sections 2.18 and 2.29). In a
+with 288 lv MOS, most of them in the phase generator and the overload
+detector. It runs
+at reltol 1e-3 with KLU (design notes, sections 2.18 and 2.30). In a
 40-period profile of this build at tt (scratch copies of the mod_dc deck,
 on a machine shared with six to ten other runs), gear took 1054 CPU
 seconds at 401 accepted points a period, a quarter of the points rejected
 and 4.2 Newton iterations a point; trapezoidal integration took 684 s, and
 a 5 ns step limit in place of 2 ns 1007 s. Trap stopped the slow_cold runs
-in the reset, so gear stays. A whole run therefore takes two to three CPU
-hours on this build, against the 20 minutes aimed for, and CI cannot hold
+in the reset, so gear stays. Whole runs of this build took 0.55 to 0.65
+CPU minutes a period on the shared machine, so a run takes two to three CPU
+hours (no lone run was timed), against the 20 minutes aimed for, and CI cannot hold
 the nine runs of the locked rows. `minutes` on mod_dc is 50, so those runs
 end with a time-out and CI ends inside its 120-minute limit; the rows they
 feed stay pending, and the whole-run figures in design notes section 6 come
-from runs outside CI. The CI run of this build is recorded in design notes
-section 6.3.
+from runs outside CI. The clean-clone `.ci/run` of this build took 55
+minutes on eight cores (design notes section 6.3).
 
 ## 6. Layout of the repository
 
