@@ -456,6 +456,43 @@ little about the cause. The tool notes' remedy, reltol 1e-4, costs about
 2.18). The capacitance on CLK and RST_N is kept, because a real pad has
 it.
 
+2.31 Stops inside the CLK edge
+------------------------------
+
+Every mod_dc run of the last clean-clone CI run that stopped with
+'timestep too small' stopped inside a CLK edge. The tt runs and the
+slow_cold run at +0.5 FS stopped 0.41 to 0.44 ns after a rising edge
+began, and both fast_cold runs 0.30 ns after a falling edge began, as did
+each fast_cold variant of section 2.30 that kept the clock running. The
+node named in the message changed from run to run.
+
+The clock was a pulse source with a straight 1 ns ramp. ngspice puts a
+breakpoint at each corner of the ramp, restarts with a step of a tenth of
+the ramp there and then doubles the step. The third step, 0.2 to 0.4 ns
+long, spans the moment at which the clock input gates of the phase
+generator and of the overload detector switch. Newton failed on that step,
+and every retry at an eighth of the step failed as well, down to
+2.5e-21 s. Why the retries fail was not traced. Scratch copies of two CI
+decks showed the same stops with the sparse solver in place of KLU, and
+the fast_cold deck stopped at exactly the same 859.675 ns with itl4 = 4,
+with itl4 = 40 and with gmin = 1e-9. A step limit of 0.2 ns (2.6 times the
+points) or trtol = 1 took that deck past 3 µs, which pointed at the step
+size inside the edge.
+
+Each CLK and RST_N edge is now the same 1 ns ramp given as a PWL of four
+straight pieces, so ngspice restarts its step at each corner and keeps it
+near 0.1 ns while the gates switch. In scratch copies of the CI decks with
+this clock, gear and reltol 1e-3, the fast_cold deck at +0.5 FS ran to
+4 µs (25.6 periods, through the power-up and the reset release) at 431
+accepted points a period, and the tt deck at 0.3141 FS ran to 8 µs
+(51 periods, past its CI stop in period 20) at 433 points a period,
+against 401 before. Eight pieces gave the same result with 8% more points.
+Trapezoidal integration and the looser absolute tolerances (abstol 1e-9,
+vntol 1e-4, chgtol 1e-13) still stopped with the new clock, at 1.26 µs
+(trap, slow_cold), 0.94 µs (trap with the tolerances, tt) and 0.79 µs
+(gear with the tolerances, tt), none of them inside a clock edge, so
+mod_dc keeps gear at reltol 1e-3.
+
 3. Departures from the architecture
 ===================================
 

@@ -214,8 +214,10 @@ this build.
      - high
      - Supplies ramped over 1 µs at the pins and phases that power up off.
        Faster simulator settings stopped runs at other corners and were
-       not kept. Eight power-up variants still stop at fast_cold within
-       2.1 µs (open, design notes section 2.30).
+       not kept. The remaining stops, at fast_cold and elsewhere, all came
+       inside a CLK edge, and CLK and RST_N edges in four PWL pieces
+       removed them in scratch runs (design notes sections 2.30 and 2.31).
+       No whole fast_cold run has completed inside CI (open).
      - Rows dc_tracking and residual_every_corner at fast_cold.
    * - R17
      - An error in Cs1/Ci1 or Cs2/Ci2 leaks through H1 and the code

@@ -28,6 +28,13 @@ SETTLE        = 8                  # periods after reset before the record
 HISTORY       = 8                  # extra edges handed to the NCF ahead of the record
 TOTAL         = RESET_PERIODS + SETTLE + measure.PERIODS
 RELEASE       = (RESET_PERIODS + 0.25) * CLOCK_PERIOD
+
+# Each CLK and RST_N edge is a straight 1 ns ramp given in four pieces.
+# ngspice restarts with a small step at every PWL corner. With one piece
+# the step grew to 0.4 ns while the input gates switched, and every stopped
+# run of this build stopped there with 'timestep too small'.
+EDGE          = 1e-9
+EDGE_PIECES   = 4
 TRIM_CODE     = 64
 VCM_IN        = 1.65
 REFP          = 2.15
@@ -91,6 +98,28 @@ def input_source(vin_fs: float, overload: bool, sign: int) -> str:
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in volts)
 
 
+def edge_points(start: float, rising: bool) -> list[tuple[float, str]]:
+    """One 1 ns logic edge in EDGE_PIECES straight pieces, levels as VDDD fractions."""
+    points = []
+    for k in range(EDGE_PIECES + 1):
+        level = k if rising else EDGE_PIECES - k
+        points.append((start + k * EDGE / EDGE_PIECES, f"{{vddd*{level}/{EDGE_PIECES}}}"))
+    return points
+
+
+def clock_source() -> str:
+    """PWL of one clock period, high first, repeated for the whole run."""
+    points = edge_points(0.0, True) + edge_points(CLOCK_PERIOD / 2, False)
+    points.append((CLOCK_PERIOD, "0"))
+    return " ".join(f"{t:.6g} {v}" for t, v in points) + ") r=0"
+
+
+def reset_source() -> str:
+    """PWL of RST_N, low through the reset, then one edge to VDDD."""
+    points = [(0.0, "0")] + edge_points(RELEASE, True)
+    return " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+
+
 def deck(header: str, netlist: str, vin_fs: float, table: Path, probe: Path | None,
          periods: int = TOTAL, overload: bool = False) -> str:
     decisions = " ".join(f"v({node})" for node in DECISION_NODES)
@@ -134,9 +163,9 @@ rinn      vinn_s  VINN 50
 cinn      VINN    0 10p
 
 * clock, high first so that phi1 opens the run, and reset
-vclk_src  clk     0 pulse(0 {{vddd}} 0 1n 1n {{tclk/2 - 1n}} {{tclk}})
+vclk_src  clk     0 pwl({clock_source()}
 rclk      clk     CLK 50
-vrst_src  rst_s   0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 1e-9:.6g} {{vddd}})
+vrst_src  rst_s   0 pwl({reset_source()}
 rrst      rst_s   RST_N 50
 
 * pad and board trace of the digital inputs

@@ -190,3 +190,36 @@ def test_overload_without_recovery_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="rising"):
         mod_dc.overload_figures(short, VDDD)
 
+
+
+def pwl_levels(text, times, vddd=1.2, repeat=None):
+    """Evaluate a PWL written by mod_dc at the given times."""
+    body = text.split(")")[0].split()
+    pairs = list(zip(body[0::2], body[1::2]))
+    t = np.array([float(a) for a, _ in pairs])
+    v = np.array([eval(b.strip("{}"), {"vddd": vddd}) for _, b in pairs])
+    if repeat is not None:
+        times = np.mod(times, repeat)
+    return np.interp(times, t, v)
+
+
+def test_clock_is_high_first_and_falls_at_half_period():
+    period = mod_dc.CLOCK_PERIOD
+    times = np.array([0.0, 0.5e-9, 1e-9, period / 4, period / 2 + 0.5e-9,
+                      period / 2 + 1e-9, 0.75 * period, 2 * period + 1e-9])
+    levels = pwl_levels(mod_dc.clock_source(), times, repeat=period)
+    assert levels == pytest.approx([0.0, 0.6, 1.2, 1.2, 0.6, 0.0, 0.0, 1.2], abs=1e-9)
+
+
+def test_edges_come_in_pieces():
+    text = mod_dc.clock_source()
+    corners = len(text.split(")")[0].split()) // 2
+    assert corners == 2 * (mod_dc.EDGE_PIECES + 1) + 1
+    assert text.endswith("r=0")
+
+
+def test_reset_released_once():
+    release = mod_dc.RELEASE
+    times = np.array([0.0, release - 1e-9, release + 0.5e-9, release + 1e-9, 2 * release])
+    levels = pwl_levels(mod_dc.reset_source(), times)
+    assert levels == pytest.approx([0.0, 0.0, 0.6, 1.2, 1.2], abs=1e-9)

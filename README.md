@@ -114,7 +114,9 @@ The whole-modulator bench mod_dc simulates 288 clock periods of 1183 MOS:
 INT1 extracted (244, one device a finger), the rest from the schematics,
 with 288 lv MOS, most of them in the phase generator and the overload
 detector. It runs
-at reltol 1e-3 with KLU (design notes, sections 2.18 and 2.30). In a
+at reltol 1e-3 with KLU, and gives each CLK and RST_N edge as four PWL
+pieces, without which runs stopped inside a clock edge (design notes,
+sections 2.18, 2.30 and 2.31). In a
 40-period profile of this build at tt (scratch copies of the mod_dc deck,
 on a machine shared with six to ten other runs), gear took 1054 CPU
 seconds at 401 accepted points a period, a quarter of the points rejected
