@@ -671,8 +671,9 @@ VREFP) and was not kept, so no reference comparison was made. mod_dc runs
 gear at reltol 1e-3 with KLU. Each whole run of this build took 0.55 to
 0.65 CPU minutes a period on the shared machine, so a run of 288 periods
 takes two to three CPU hours. CI cannot hold nine such runs, and mod_dc
-carries a 50-minute limit that ends them with a time-out (README, run
-time).
+carries a limit that ends them with a time-out. The limit was 50 minutes
+in the CI runs of section 6.3 and is 25 minutes since no run stops early
+(README, run time).
 
 6.3 Runs of this build
 ----------------------

@@ -207,7 +207,7 @@ this build.
      - KLU and three phase complements fewer. The settings that halve the
        run time (trapezoidal integration, looser tolerances) stopped runs,
        and with INT1 extracted a run takes two to three CPU hours, so CI
-       cuts the runs at 50 minutes (open).
+       cuts the runs at 25 minutes (open).
      - Run time in the README and design notes section 6.2 (open).
    * - R16
      - At fast_cold the macro run stopped at 234 ns in the power-up.

@@ -125,10 +125,11 @@ a 5 ns step limit in place of 2 ns 1007 s. Trap stopped the slow_cold runs
 in the reset, so gear stays. Whole runs of this build took 0.55 to 0.65
 CPU minutes a period on the shared machine, so a run takes two to three CPU
 hours (no lone run was timed), against the 20 minutes aimed for, and CI cannot hold
-the nine runs of the locked rows. `minutes` on mod_dc is 50, so those runs
-end with a time-out and CI ends inside its 120-minute limit; the rows they
-feed stay pending, and the whole-run figures in design notes section 6 come
-from runs outside CI. The clean-clone `.ci/run` of this build took 55
+the nine runs of the locked rows. `minutes` on mod_dc is 25, so those runs
+end with a time-out in two waves of eight and CI stays near an hour. The
+rows they feed stay pending, and the whole-run figures in design notes
+section 6 come from runs outside CI. The clean-clone `.ci/run` of the
+previous build, whose runs stopped early or at a 50-minute limit, took 52
 minutes on eight cores (design notes section 6.3).
 
 ## 6. Layout of the repository
