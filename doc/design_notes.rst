@@ -722,6 +722,23 @@ The overload run (benches/overload.toml) stopped at the same 6.88 µs as
 the slow_cold run at +0.5 FS, whose deck it shares up to the overload at
 period 48, so stage-2 recovery is not shown yet.
 
+With the CLK and RST_N edges in pieces (section 2.31) and the 25-minute
+limit, the clean-clone `.ci/run` of commit 4f274f0 took 56 minutes and
+ended SIGNOFF OPEN on signoff/ilosa.toml. All nine mod_dc runs ended at
+the 25-minute limit and none stopped, the fast_cold runs included. Three
+scratch runs shared the machine for most of that CI run, and the four
+int1_settle runs, which took 20 minutes in the CI run before, ended at
+their 30-minute limit, so that run gave no int1_settling figure. Both rows
+were pending already.
+
+The overload run (`signoff sim benches/overload.toml mod_overload --corner
+slow_cold` on the same commit, INT1 and ota1 extracted, the rest from the
+schematics) is the first whole-macro run of this build to complete. It
+took 74.6 CPU minutes for its 144 periods. Stage 2 recovered 24 periods
+after the input returned from 1.25 FS to 0.5 FS, inside the 40 periods of
+the row stage2_recovery. The largest integrator output was 3.00 V during
+the overload, 0.56 V before it and 0.61 V after the recovery.
+
 7. Crossings
 ============
 

@@ -263,5 +263,6 @@ this build.
      - high
      - ilosa_ovld resets INT3 and INT4 for one period after four
        full-scale flash codes in a row.
-     - Bench mod_overload at slow_cold, project row stage2_recovery.
-       The model's burst test comes with the model.
+     - Bench mod_overload at slow_cold, project row stage2_recovery,
+       outside CI: recovered in 24 periods (limit 40), design notes
+       section 6.3. The model's burst test comes with the model.
