@@ -482,7 +482,8 @@ size inside the edge.
 Each CLK and RST_N edge is now the same 1 ns ramp given as a PWL of four
 straight pieces, so ngspice restarts its step at each corner and keeps it
 near 0.1 ns while the gates switch. In scratch copies of the CI decks with
-this clock, gear and reltol 1e-3, the fast_cold deck at +0.5 FS ran to
+this clock, gear and reltol 1e-3 (INT1 and ota1 extracted, the rest from
+the schematics), the fast_cold deck at +0.5 FS ran to
 4 µs (25.6 periods, through the power-up and the reset release) at 431
 accepted points a period, and the tt deck at 0.3141 FS ran to 8 µs
 (51 periods, past its CI stop in period 20) at 433 points a period,

@@ -111,13 +111,13 @@ def clock_source() -> str:
     """PWL of one clock period, high first, repeated for the whole run."""
     points = edge_points(0.0, True) + edge_points(CLOCK_PERIOD / 2, False)
     points.append((CLOCK_PERIOD, "0"))
-    return " ".join(f"{t:.6g} {v}" for t, v in points) + ") r=0"
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
 def reset_source() -> str:
     """PWL of RST_N, low through the reset, then one edge to VDDD."""
     points = [(0.0, "0")] + edge_points(RELEASE, True)
-    return " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+    return " ".join(f"{t:.9g} {v}" for t, v in points)
 
 
 def deck(header: str, netlist: str, vin_fs: float, table: Path, probe: Path | None,
@@ -163,9 +163,9 @@ rinn      vinn_s  VINN 50
 cinn      VINN    0 10p
 
 * clock, high first so that phi1 opens the run, and reset
-vclk_src  clk     0 pwl({clock_source()}
+vclk_src  clk     0 pwl({clock_source()}) r=0
 rclk      clk     CLK 50
-vrst_src  rst_s   0 pwl({reset_source()}
+vrst_src  rst_s   0 pwl({reset_source()})
 rrst      rst_s   RST_N 50
 
 * pad and board trace of the digital inputs

@@ -191,10 +191,9 @@ def test_overload_without_recovery_fails(tmp_path):
         mod_dc.overload_figures(short, VDDD)
 
 
-
 def pwl_levels(text, times, vddd=1.2, repeat=None):
     """Evaluate a PWL written by mod_dc at the given times."""
-    body = text.split(")")[0].split()
+    body = text.split()
     pairs = list(zip(body[0::2], body[1::2]))
     t = np.array([float(a) for a, _ in pairs])
     v = np.array([eval(b.strip("{}"), {"vddd": vddd}) for _, b in pairs])
@@ -212,10 +211,8 @@ def test_clock_is_high_first_and_falls_at_half_period():
 
 
 def test_edges_come_in_pieces():
-    text = mod_dc.clock_source()
-    corners = len(text.split(")")[0].split()) // 2
+    corners = len(mod_dc.clock_source().split()) // 2
     assert corners == 2 * (mod_dc.EDGE_PIECES + 1) + 1
-    assert text.endswith("r=0")
 
 
 def test_reset_released_once():
