@@ -18,13 +18,17 @@ getcell ilosa_ota1 child 0 0 parent 0 0
 # -----------------------------------------------------------------------------
 # The opamp sits above, its own tracks reached from the left. P2D has no
 # load in this cell and only carries its port label.
+#
+# The top plates float in the non-overlap gaps, so their tracks lie between
+# quiet nets (VCM and REFN). Beside P1, TOPN alone took 67 fF from the clock
+# and an input offset of about 0.05 FS.
 
 set ypc -20.0
 set ync -80.0
 track_set upper -28.0 {VDDA SUMN SUMP RSTB OUTP OUTN BSP BSN P1DB INP INN
                        YPB YNB REFP CAP CAN P2B}
-track_set lower -46.0 {VSS SUMN SUMP RST OUTP OUTN TOPP TOPN P1 P2 VCM BSP
-                       BSN P1D INP INN YN YP REFN CAP CAN CBP CBN CMFB CMREF P2D}
+track_set lower -46.0 {VSS SUMN SUMP RST OUTP OUTN VCM TOPP TOPN REFN P1 P2 BSP
+                       BSN P1D INP INN YN YP CAP CAN CBP CBN CMFB CMREF P2D}
 
 # -----------------------------------------------------------------------------
 # PMOS switches
