@@ -158,7 +158,7 @@ C {lab_pin.sym} 620 1370 0 0 {name=l73 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 580 1400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1430 0 0 {name=l75 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 620 1400 0 0 {name=l76 sig_type=std_logic lab=VDDA}
-T {bias leak, about 0.6 Mohm; at 4 um the gate recovered in 0.2 us and left 0.17% of the INT1 step at slow_hot} 640 1440 0 0 0.15 0.15 {}
+T {bias leak, long for a slow gate recovery. At 4 um the schematic INT1 kept 0.17% of its step at slow_hot} 640 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MRB2 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1370 0 0 {name=l77 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 880 1400 0 0 {name=l78 sig_type=std_logic lab=VSS}
