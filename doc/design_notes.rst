@@ -494,6 +494,51 @@ vntol 1e-4, chgtol 1e-13) still stopped with the new clock, at 1.26 µs
 (gear with the tolerances, tt), none of them inside a clock edge, so
 mod_dc keeps gear at reltol 1e-3.
 
+2.32 Input offset from the P1 track of INT1
+-------------------------------------------
+
+The first whole run of this build at tt and 0.3141 FS (scratch copy of
+the mod_dc deck, gear, reltol 1e-3, sparse solver, INT1 and ota1
+extracted, the phase generator of before section 6.2) read a Hann mean of
+0.2513 FS and a residual of 2.57% FS. A least-squares fit of the change of
+x1 in each period to the decision y1, over periods 40 to 286, gave
+Δx1 = 0.0523 − 0.2003·y1. Forty-period runs of the deck with the new phase
+generator of section 6.2 gave the same 0.0523 − 0.2003·y1 with INT1
+extracted and 0.0628 − 0.2000·y1 with the schematic INT1, where
+0.3141/5 = 0.0628 is expected. The DAC term was right and the input term
+was short by a constant, so the drawn INT1 added an input offset of about
+−0.052 FS. The trapezoidal run of the same deck read 0.2515 FS and 2.59%.
+
+The M3 track of P1 ran beside TOPN over the whole width of the cell
+(67.4 fF extracted), and no clock track lay beside TOPP. When P1 falls,
+the top plate is already floating, so the 0.22 pC of the 3.3 V edge stays
+on TOPN and reaches Ci1 in the next φ2 on one side only. LVS cannot see
+it, and int1_settle, whose reference is x1 at the end of the next φ1,
+counts a fixed charge as a settled value. The lower track set now puts VCM
+and REFN beside the two top plates, and P1 couples 2.8 fF into each. The
+40-period run then gave Δx1 = 0.0632 − 0.2000·y1, an offset of +0.002 FS,
+and DRC and LVS still pass (signoff run signoff/ilosa_int1.toml). The
+overload run of section 6.3 and every whole run before this change carried
+the offset.
+
+2.33 Trapezoidal runs stopped at the start of φ2
+------------------------------------------------
+
+With the CLK edges in pieces, method = trap ran 40-period profiles at tt
+and slow_cold to the end, but whole runs stopped. With the new phase
+generator of section 6.2, six of the nine mod_dc runs of the locked rows
+(tt, slow_cold and fast_cold, each at −0.5 and +0.5 FS) stopped with
+'timestep too small' on VREFP between 0.70 and 11.0 µs, and damped
+trapezoidal integration (xmu = 0.45) stopped five of them between 6.5 and
+17.0 µs (scratch runs of the mod_dc command, this build). Every stop came
+5 to 12 ns after CLK fell, where P2 connects the DAC capacitors to the
+references. In a 1.2 µs copy of the tt +0.5 FS deck, which stopped at
+0.70 µs, xmu = 0.45, 100 pF in place of the 1 nF at the reference pins,
+0.01 Ω in place of their 1 Ω and the sparse solver each ran past the
+stop, so the stop turns on small details and its cause was not traced. A
+step limit of 5 or 10 ns in place of 2 ns stopped trap at tt as well (4.6
+and 5.6 µs, VREFP). mod_dc keeps gear.
+
 3. Departures from the architecture
 ===================================
 
@@ -516,6 +561,9 @@ architecture. The departures below remain.
   φ1 load of INT2 is Cx2 and its switches rather than the 5.5 pF planned.
 - mod_dc feeds VDDA and VDDD from ideal sources at the pins, ramped over
   1 µs, and runs at reltol 1e-3 (section 2.18).
+- ilosa_clkgen takes three of its four delays from cap_cmim loads on
+  single delay gates (section 6.2), so the phase generator holds three
+  MIM capacitors beside its standard cells.
 - The flash row runs without mismatch in CI (section 2.23).
 
 4. Interstage gain
@@ -675,6 +723,54 @@ takes two to three CPU hours. CI cannot hold nine such runs, and mod_dc
 carries a limit that ends them with a time-out. The limit was 50 minutes
 in the CI runs of section 6.3 and is 25 minutes since no run stops early
 (README, run time).
+
+A second set of 40-period profiles at tt and 0.3141 FS (scratch copies of
+the mod_dc deck, KLU, reltol 1e-3, INT1 and ota1 extracted, sharing the
+machine with four to ten other runs) gave the figures below.
+
+====================================  ======================  ===========  =========
+Setting                               CPU time                Points       Newton
+                                                              acc./rej.    it.
+====================================  ======================  ===========  =========
+gear                                  636 s                   16955/5242   88 914
+gear, itl4 = 30                       545 s                   16955/5242   88 914
+gear, abstol 1e-9                     609 s                   16962/5235   —
+gear, vntol 1e-4                      600 s                   16956/5262   —
+gear, chgtol 1e-13                    stopped at 0.70 µs      —            —
+gear, all three tolerances            stopped at 0.79 µs      —            —
+the same with cshunt = 1 fF           stopped at 0.78 µs      —            —
+trap                                  385 s                   11423/2561   62 201
+trap, one unloaded gate a delay       291 s                   9827/1855    46 840
+the same, 5 or 10 ns step limit       stopped at 4.6, 5.6 µs  —            —
+gear, new phase generator             624 s                   14797/4261   71 316
+the same, new INT1 tracks             596 s                   14831/4267   71 576
+====================================  ======================  ===========  =========
+
+Of the three tolerances only chgtol changed the run, and it stopped it,
+so they stay at their defaults. Trap ran these profiles to the
+end but stopped whole runs (section 2.33), so mod_dc keeps gear.
+
+The phase generator now has one delay gate in each of its four delays,
+where it had fifteen, and the two bottom-plate delays and the φ2 hold each
+take their lag from a cap_cmim load (218, 218 and 152 fF). The generator
+went from 134 to 46 MOS and the macro from 1183 to 1095, and on the gear
+profile it cut the Newton iterations by 20% and the accepted points by
+13%. Its edges at the switch gates, from 12-period macro runs at each
+corner (scratch decks, trap), are listed below.
+
+=======================================  ======  =========  ========  =========
+Figure                                   tt      fast_cold  slow_hot  slow_cold
+=======================================  ======  =========  ========  =========
+φ2 width, ns                             —       —          72.19     73.33
+gap P1D falling to P2 rising, ns         2.66    1.68       4.23      3.19
+gap P2D falling to P1 rising, ns         2.91    1.91       4.83      3.84
+P1 to P1D falling, ns                    1.00    0.59       1.86      1.81
+P2 to P2D falling, ns                    0.97    0.58       1.73      1.66
+=======================================  ======  =========  ========  =========
+
+With the old generator the same runs gave 70.26 ns of φ2 at slow_hot and
+gaps of 2.42 and 2.54 ns at fast_cold. int1_settle prints a φ2 of 72.18 ns
+at slow_hot with the new generator (signoff run signoff/ilosa_int1.toml).
 
 6.3 Runs of this build
 ----------------------

@@ -204,10 +204,12 @@ this build.
    * - R15
      - One macro run took 59 CPU minutes and twelve are needed.
      - high
-     - KLU and three phase complements fewer. The settings that halve the
-       run time (trapezoidal integration, looser tolerances) stopped runs,
-       and with INT1 extracted a run takes two to three CPU hours, so CI
-       cuts the runs at 25 minutes (open).
+     - KLU, three phase complements fewer and a phase generator of 46 MOS
+       in place of 134 (20% fewer Newton iterations). Trapezoidal
+       integration stopped six of nine whole runs, chgtol stopped the
+       power-up and the absolute tolerances changed nothing. A whole gear
+       run still takes about 100 CPU minutes, so CI cuts the runs at 25
+       minutes (open).
      - Run time in the README and design notes section 6.2 (open).
    * - R16
      - At fast_cold the macro run stopped at 234 ns in the power-up.

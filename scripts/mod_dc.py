@@ -58,9 +58,9 @@ SWING_LIMIT      = 0.8             # V differential, every integrator
 SETTLED_TAIL     = 32
 
 # Run-time settings of this long transient: the first build's reltol 1e-3
-# in place of the project's 1e-4, with KLU. Trapezoidal integration and
-# looser absolute tolerances were faster but stopped runs with 'timestep
-# too small' (trap at slow_cold in the reset, the tolerances in the power-up).
+# in place of the project's 1e-4, with KLU. Trapezoidal integration was
+# faster but stopped runs with 'timestep too small' as P2 connected the
+# references, and chgtol 1e-13 stopped them in the power-up.
 OPTIONS       = "reltol=1e-3 klu"
 
 def environment(name: str) -> str:

@@ -45,8 +45,8 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | ota1_cm_phase_margin | ≥ 45° | 87.1° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
 | ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
 | ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
-| int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.53% and 0.19% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
-| int3_settling (project) | ≤ 0.2% | 0.020% (slow_hot), 0.073% (slow_cold) | int3_settle, schematic |
+| int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.87% and 0.54% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
+| int3_settling (project) | ≤ 0.2% | 0.021% (slow_hot), 0.082% (slow_cold) | int3_settle, schematic |
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
 | input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
@@ -110,27 +110,27 @@ analog, with DRC, LVS and their rows on the extracted netlists).
 
 ## 5. Run time
 
-The whole-modulator bench mod_dc simulates 288 clock periods of 1183 MOS:
+The whole-modulator bench mod_dc simulates 288 clock periods of 1095 MOS:
 INT1 extracted (244, one device a finger), the rest from the schematics,
-with 288 lv MOS, most of them in the phase generator and the overload
-detector. It runs
-at reltol 1e-3 with KLU, and gives each CLK and RST_N edge as four PWL
-pieces, without which runs stopped inside a clock edge (design notes,
-sections 2.18, 2.30 and 2.31). In a
-40-period profile of this build at tt (scratch copies of the mod_dc deck,
-on a machine shared with six to ten other runs), gear took 1054 CPU
-seconds at 401 accepted points a period, a quarter of the points rejected
-and 4.2 Newton iterations a point; trapezoidal integration took 684 s, and
-a 5 ns step limit in place of 2 ns 1007 s. Trap stopped the slow_cold runs
-in the reset, so gear stays. Whole runs of this build took 0.55 to 0.65
-CPU minutes a period on the shared machine, so a run takes two to three CPU
-hours (no lone run was timed), against the 20 minutes aimed for, and CI cannot hold
-the nine runs of the locked rows. `minutes` on mod_dc is 25, so those runs
-end with a time-out in two waves of eight and CI stays near an hour. The
-rows they feed stay pending, and the whole-run figures in design notes
-section 6 come from runs outside CI. The clean-clone `.ci/run` of the
-previous build, whose runs stopped early or at a 50-minute limit, took 52
-minutes on eight cores (design notes section 6.3).
+with 200 lv MOS, most of them in the overload detector and the phase
+generator. It runs gear at reltol 1e-3 with KLU, and gives each CLK and
+RST_N edge as four PWL pieces, without which runs stopped inside a clock
+edge (design notes, sections 2.18, 2.30 and 2.31). In 40-period profiles
+at tt (scratch copies of the mod_dc deck, on a machine shared with four to
+ten other runs), this build takes 596 CPU seconds at 371 accepted points a
+period, a fifth of the points rejected and 4.8 Newton iterations an
+accepted point.
+The phase generator with one delay gate in each delay cut the iterations
+by 20%. Trapezoidal integration took about 40% less CPU time but stopped
+six of nine whole runs, and the looser tolerances changed nothing or
+stopped the run (design notes, sections 2.33 and 6.2). The whole gear run
+at tt of the previous phase generator took 100 CPU minutes on the shared
+machine, against the 20 minutes aimed for, so CI cannot hold the nine runs
+of the locked rows. `minutes` on mod_dc is 25, so those runs end with a
+time-out in two waves of eight and CI stays near an hour. The rows they
+feed stay pending, and the whole-run figures in design notes section 6
+come from runs outside CI. The clean-clone `.ci/run` of the previous
+build took 56 minutes on eight cores (design notes section 6.3).
 
 ## 6. Layout of the repository
 
