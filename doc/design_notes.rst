@@ -834,7 +834,13 @@ schematics) is the first whole-macro run of this build to complete. It
 took 74.6 CPU minutes for its 144 periods. Stage 2 recovered 24 periods
 after the input returned from 1.25 FS to 0.5 FS, inside the 40 periods of
 the row stage2_recovery. The largest integrator output was 3.00 V during
-the overload, 0.56 V before it and 0.61 V after the recovery.
+the overload, 0.56 V before it and 0.61 V after the recovery. That run
+carried the input offset of section 2.32.
+
+With the new phase generator and INT1 tracks, the clean-clone `.ci/run`
+of commit c666b35 took 38 minutes. signoff/ilosa_ota1.toml ended SIGNOFF
+PASS, and signoff/ilosa.toml and signoff/ilosa_int1.toml ended SIGNOFF
+OPEN. All nine mod_dc runs ended at the 25-minute limit.
 
 7. Crossings
 ============

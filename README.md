@@ -127,10 +127,10 @@ stopped the run (design notes, sections 2.33 and 6.2). The whole gear run
 at tt of the previous phase generator took 100 CPU minutes on the shared
 machine, against the 20 minutes aimed for, so CI cannot hold the nine runs
 of the locked rows. `minutes` on mod_dc is 25, so those runs end with a
-time-out in two waves of eight and CI stays near an hour. The rows they
-feed stay pending, and the whole-run figures in design notes section 6
-come from runs outside CI. The clean-clone `.ci/run` of the previous
-build took 56 minutes on eight cores (design notes section 6.3).
+time-out in two waves of eight. The rows they feed stay pending, and the
+whole-run figures in design notes section 6 come from runs outside CI.
+The clean-clone `.ci/run` of commit c666b35 took 38 minutes on eight
+cores (design notes section 6.3).
 
 ## 6. Layout of the repository
 
