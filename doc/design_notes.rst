@@ -514,7 +514,7 @@ The M3 track of P1 ran beside TOPN over the whole width of the cell
 the top plate is already floating, so the 0.22 pC of the 3.3 V edge stays
 on TOPN and reaches Ci1 in the next φ2 on one side only. LVS cannot see
 it, and int1_settle, whose reference is x1 at the end of the next φ1,
-counts a fixed charge as a settled value. The lower track set now puts VCM
+takes such a fixed charge into its final value. The lower track set now puts VCM
 and REFN beside the two top plates, and P1 couples 2.8 fF into each. The
 40-period run then gave Δx1 = 0.0632 − 0.2000·y1, an offset of +0.002 FS,
 and DRC and LVS still pass (signoff run signoff/ilosa_int1.toml). The
@@ -525,12 +525,14 @@ the offset.
 ------------------------------------------------
 
 With the CLK edges in pieces, method = trap ran 40-period profiles at tt
-and slow_cold to the end, but whole runs stopped. With the new phase
-generator of section 6.2, six of the nine mod_dc runs of the locked rows
+and slow_cold to the end, and the whole tt run at 0.3141 FS of section
+2.32 completed. With the new phase generator of section 6.2, six of the
+nine mod_dc runs of the locked rows
 (tt, slow_cold and fast_cold, each at −0.5 and +0.5 FS) stopped with
 'timestep too small' on VREFP between 0.70 and 11.0 µs, and damped
 trapezoidal integration (xmu = 0.45) stopped five of them between 6.5 and
-17.0 µs (scratch runs of the mod_dc command, this build). Every stop came
+17.0 µs (scratch runs of the mod_dc command, before the INT1 track
+change). Every stop came
 5 to 12 ns after CLK fell, where P2 connects the DAC capacitors to the
 references. In a 1.2 µs copy of the tt +0.5 FS deck, which stopped at
 0.70 µs, xmu = 0.45, 100 pF in place of the 1 nF at the reference pins,
