@@ -517,7 +517,8 @@ it, and int1_settle, whose reference is x1 at the end of the next φ1,
 takes such a fixed charge into its final value. The lower track set now puts VCM
 and REFN beside the two top plates, and P1 couples 2.8 fF into each. The
 40-period run then gave Δx1 = 0.0632 − 0.2000·y1, an offset of +0.002 FS,
-and DRC and LVS still pass (signoff run signoff/ilosa_int1.toml). The
+and the same runs at slow_hot, slow_cold and fast_cold gave +0.0005,
++0.0003 and +0.0055 FS (gear, scratch decks). DRC and LVS still pass (signoff run signoff/ilosa_int1.toml). The
 overload run of section 6.3 and every whole run before this change carried
 the offset.
 
