@@ -542,6 +542,13 @@ stop, so the stop turns on small details and its cause was not traced. A
 step limit of 5 or 10 ns in place of 2 ns stopped trap at tt as well (4.6
 and 5.6 µs, VREFP). mod_dc keeps gear.
 
+Gear is not free of the stop either. The whole gear run at tt and
+0.3141 FS with the new phase generator and INT1 tracks stopped at
+19.53 µs (period 125) with 'timestep too small' on VREFP, 0.1 ns before a
+rising CLK edge (scratch run of the mod_dc command, 47 CPU minutes). Up to
+the stop, x1 followed Δx1 = 0.0632 − 0.2000·y1 and y1 averaged 0.325 over
+periods 40 to 124.
+
 3. Departures from the architecture
 ===================================
 
