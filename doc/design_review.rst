@@ -219,7 +219,9 @@ this build.
        not kept. The remaining stops, at fast_cold and elsewhere, all came
        inside a CLK edge, and CLK and RST_N edges in four PWL pieces
        removed them in scratch runs (design notes sections 2.30 and 2.31).
-       No whole fast_cold run has completed inside CI (open).
+       A whole gear run at tt of this build still stopped in period 125
+       on VREFP (section 2.33). No whole fast_cold run has completed
+       inside CI (open).
      - Rows dc_tracking and residual_every_corner at fast_cold.
    * - R17
      - An error in Cs1/Ci1 or Cs2/Ci2 leaks through H1 and the code

@@ -126,7 +126,9 @@ six of nine whole runs, and the looser tolerances changed nothing or
 stopped the run (design notes, sections 2.33 and 6.2). The whole gear run
 at tt of the previous phase generator took 100 CPU minutes on the shared
 machine, against the 20 minutes aimed for, so CI cannot hold the nine runs
-of the locked rows. `minutes` on mod_dc is 25, so those runs end with a
+of the locked rows. The whole gear run at tt with this build's generator
+and INT1 tracks stopped in period 125 with 'timestep too small' on VREFP
+(design notes section 2.33). `minutes` on mod_dc is 25, so those runs end with a
 time-out in two waves of eight. The rows they feed stay pending, and the
 whole-run figures in design notes section 6 come from runs outside CI.
 The clean-clone `.ci/run` of commit c666b35 took 38 minutes on eight
