@@ -13,7 +13,7 @@ RTL       := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists rtl test signoff crossings overload clean
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -97,6 +97,27 @@ build/layout/%.gds: layout/%.tcl layout/ilosa_draw.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 build/layout/ilosa_int1.gds: build/layout/ilosa_ota1.gds
+
+# -----------------------------------------------------------------------------
+# Extracted netlists
+# -----------------------------------------------------------------------------
+# Each drawn block is simulated from Magic's extraction with its parallel
+# fingers merged and its shorted dummies dropped. Magic's extraction comes
+# from a copy of the block's configuration without the extracted keys,
+# since signoff extract hands back the merged netlist once a cell names it.
+
+EXTRACTED := build/extracted/ilosa_ota1_merged.spice build/extracted/ilosa_int1_merged.spice
+
+.PHONY: extracted
+
+extracted: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/layout/%.gds $(NETLISTS) signoff/%.toml \
+                                signoff/%.limits.toml scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	sed '/^extracted *=/d' signoff/$*.toml > build/extracted/$*.toml
+	signoff extract build/extracted/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 # The README picture of INT1, a generated file kept in doc/
 picture: build/layout/ilosa_int1.gds layout/picture.py
