@@ -26,7 +26,7 @@ xstage2 VDDA VSS ib3 ib4 VCM x2p x2n VREFP VREFN
 + p1 p1d p1db p2 p2b p2d stb rst2 rst2b ypb yp ynb yn
 + tpb0 tpb1 tpb2 tpb3 tpb4 tpb5 tpb6 tp0 tp1 tp2 tp3 tp4 tp5 tp6
 + tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 tnb6 tn0 tn1 tn2 tn3 tn4 tn5 tn6
-+ t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 ilosa_stage2
++ t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 over_p over_n ilosa_stage2
 
 * DAC selects, one set shared by every integrator
 xdacsel VDDA VSS p2d q1 q1b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
@@ -43,8 +43,7 @@ xout_y24 VDDD VSS tb4 Y2T4 ilosa_lsdown
 xout_y25 VDDD VSS tb5 Y2T5 ilosa_lsdown
 xout_y26 VDDD VSS tb6 Y2T6 ilosa_lsdown
 
-* stage-2 overload reset
-xovld   VDDD VSS CLK RST_N Y2T0 Y2T6 rst2_n ilosa_ovld
-xls_rst2 VDDD VDDA VSS rst2_n rst2b rst2 ilosa_lsup
+* stage-2 reset, global or for the period after an x4 overload
+xovld VDDA VSS rst over_p over_n rst2 rst2b ilosa_ovld
 
 .ends

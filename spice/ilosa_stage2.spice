@@ -1,12 +1,12 @@
 * =============================================================================
-* ilosa_stage2.spice  Stage 2: INT3 with resonator, INT4 and the 3-bit flash
+* ilosa_stage2.spice  Stage 2: INT3, INT4, flash and overload comparators
 * =============================================================================
 
 .subckt ilosa_stage2 VDDA VSS IB3 IB4 VCM X2P X2N VREFP VREFN
 + P1 P1D P1DB P2 P2B P2D STB RST RSTB YPB YP YNB YN
 + TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 QB0 QB1 QB2 QB3 QB4 QB5 QB6
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 QB0 QB1 QB2 QB3 QB4 QB5 QB6 OVER_P OVER_N
 
 * integrators
 xint3 VDDA VSS IB3 VCM X2P X2N x4p x4n VREFP VREFN P1 P1D P1DB P2 P2B P2D
@@ -19,9 +19,9 @@ xint4 VDDA VSS IB4 VCM x3p x3n VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
 + RST RSTB x4p x4n ilosa_int4
 
-* x4 fans out to seven comparators and back to INT3
-xcw_x4p x4p VSS cparasitic C=60f
-xcw_x4n x4n VSS cparasitic C=60f
+* x4 fans out to eight comparators and back to INT3
+xcw_x4p x4p VSS cparasitic C=70f
+xcw_x4n x4n VSS cparasitic C=70f
 
 * flash thresholds, 62.5 mV a ladder step
 xladder VREFP VREFN VSS n5 n6 n7 n8 n9 n10 n11 ilosa_ladder
@@ -34,5 +34,11 @@ xcmp3 VDDA VSS x4p x4n n8  n8  STB Q3 QB3 ilosa_cmp2
 xcmp4 VDDA VSS x4p x4n n9  n7  STB Q4 QB4 ilosa_cmp2
 xcmp5 VDDA VSS x4p x4n n10 n6  STB Q5 QB5 ilosa_cmp2
 xcmp6 VDDA VSS x4p x4n n11 n5  STB Q6 QB6 ilosa_cmp2
+
+* overload comparators, each side of x4 against VREFP
+* With the common mode of x4 at VCM, x4p above VREFP means x4 above +1 V and
+* x4n above VREFP means x4 below -1 V, so each input pair trips at zero.
+xover_p VDDA VSS x4p VREFP STB OVER_P over_pb ilosa_cmp1
+xover_n VDDA VSS x4n VREFP STB OVER_N over_nb ilosa_cmp1
 
 .ends
