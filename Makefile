@@ -11,7 +11,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/ilosa_*.sch)))
 NETLISTS  := $(CELLS:%=build/xschem/%.spice)
 RTL       := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test signoff crossings overload clean
+.PHONY: all netlists rtl test signoff crossings overload reference clean
 
 all: netlists rtl layout extracted
 
@@ -44,17 +44,19 @@ build/rtl/ilosa_ncf.vvp: $(RTL)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-# Every configuration is run and the target fails if any verdict does. INT1
-# runs beside the macro, whose whole-modulator runs set the time, and its
-# report follows the macro's.
+# Every configuration is run and the target fails if any verdict or test
+# does. The tests and INT1 run beside the macro, whose whole-modulator runs
+# set the time, and their reports follow the macro's.
 test: all
-	python3 -m pytest -q tests
 	status=0; \
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/ilosa_ota1.toml || status=1; \
 	signoff run signoff/ilosa_int1.toml > build/ilosa_int1.log 2>&1 & int1=$$!; \
 	signoff run signoff/ilosa.toml || status=1; \
 	wait $$int1 || status=1; \
 	cat build/ilosa_int1.log; \
+	wait $$tests || status=1; \
+	cat build/pytest.log; \
 	exit $$status
 
 # Each block's shortest bench at the two corner crossings, outside CI.
@@ -71,6 +73,14 @@ crossings: all
 overload: all
 	signoff sim benches/overload.toml mod_overload --corner slow_cold \
 	  --out build/overload
+
+# Whole-macro runs at the first build's step settings, outside CI, as the
+# reference of the mod_dc figures (design notes, run records).
+reference: all
+	signoff sim benches/reference.toml mod_reference --corner tt --at vin_fs=0.3141 \
+	  --out build/reference/tt
+	signoff sim benches/reference.toml mod_reference --corner fast_cold --at vin_fs=0.5 \
+	  --out build/reference/fast_cold
 
 clean:
 	rm -rf build

@@ -4,11 +4,14 @@
 # =============================================================================
 
 import argparse
+import math
 import os
+import re
 import subprocess
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -31,8 +34,8 @@ RELEASE       = (RESET_PERIODS + 0.25) * CLOCK_PERIOD
 
 # Each CLK and RST_N edge is a straight 1 ns ramp given in four pieces.
 # ngspice restarts with a small step at every PWL corner. With one piece
-# the step grew to 0.4 ns while the input gates switched, and every stopped
-# run of this build stopped there with 'timestep too small'.
+# the step grew to 0.4 ns while the input gates switched, and runs stopped
+# there with 'timestep too small'.
 EDGE          = 1e-9
 EDGE_PIECES   = 4
 TRIM_CODE     = 64
@@ -57,11 +60,33 @@ OVERLOAD_TOTAL   = RESET_PERIODS + SETTLE + OVERLOAD_BEFORE + OVERLOAD_PERIODS +
 SWING_LIMIT      = 0.8             # V differential, every integrator
 SETTLED_TAIL     = 32
 
-# Run-time settings of this long transient: the first build's reltol 1e-3
-# in place of the project's 1e-4, with KLU. Trapezoidal integration was
-# faster but stopped runs with 'timestep too small' as P2 connected the
-# references, and chgtol 1e-13 stopped them in the power-up.
-OPTIONS       = "reltol=1e-3 klu"
+# restart check: eight periods after the reset run twice
+CHECK_RESET   = RESET_PERIODS
+CHECK_FROM    = 32
+CHECK_SPAN    = 8
+
+# -----------------------------------------------------------------------------
+# Step control
+# -----------------------------------------------------------------------------
+# gear at reltol 1e-3 with a relaxed truncation tolerance. A run that stops
+# with 'timestep too small' is restarted from every circuit node voltage at
+# the last period start before the stop. The restart alone changes the
+# numerics enough to pass most stops. A stretch that stops again before it
+# gets past its start is run again with forced time points through its
+# clock edges, each time twice as dense. KLU refuses .ic, so a restarted
+# stretch runs on the sparse solver.
+
+OPTIONS        = "reltol=1e-3 trtol=20 vntol=1e-4 abstol=1e-9"
+REFERENCE      = "reltol=1e-3"     # the first build's step settings
+MAX_STEP       = 2e-9
+EDGE_WINDOW    = 14e-9             # after each CLK edge
+LEAD_WINDOW    = 2e-9              # before each rising CLK edge
+RESCUE_STEP    = 0.5e-9            # forced step of the first dense retry
+RESCUE_PERIODS = 1
+RESCUE_LEVELS  = 4                 # a plain restart, then three dense retries
+GUARD          = 10e-9             # least time between a restart and the stop
+MAX_RESTARTS   = 24
+
 
 def environment(name: str) -> str:
     value = os.environ.get(name)
@@ -79,11 +104,13 @@ def number(name: str) -> float:
 
 
 # -----------------------------------------------------------------------------
-# Deck
+# Sources
 # -----------------------------------------------------------------------------
+# Every source is a list of (time, volts) corners on the absolute time of
+# the run, so that a stretch restarted at t0 takes the same waveform from t0.
 
-def input_source(vin_fs: float, overload: bool, sign: int) -> str:
-    """PWL of one input pin, ramped up with the supplies.
+def input_points(vin_fs: float, overload: bool, sign: int) -> list[tuple[float, float]]:
+    """One input pin, ramped up with the supplies.
 
     With overload, the input leaves full scale for OVERLOAD_PERIODS and
     then returns to vin_fs.
@@ -94,78 +121,176 @@ def input_source(vin_fs: float, overload: bool, sign: int) -> str:
         end = begin + OVERLOAD_PERIODS * CLOCK_PERIOD
         points += [(begin, vin_fs), (begin + 2e-9, OVERLOAD_FS),
                    (end, OVERLOAD_FS), (end + 2e-9, vin_fs)]
-    volts = [(t, (VCM_IN + sign * v / 2) * min(t / RAMP, 1.0)) for t, v in points]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in volts)
+    return [(t, (VCM_IN + sign * v / 2) * min(t / RAMP, 1.0)) for t, v in points]
 
 
-def edge_points(start: float, rising: bool) -> list[tuple[float, str]]:
-    """One 1 ns logic edge in EDGE_PIECES straight pieces, levels as VDDD fractions."""
+def ramp_points(volts: float) -> list[tuple[float, float]]:
+    return [(0.0, 0.0), (RAMP, volts)]
+
+
+def edge_points(start: float, rising: bool, vddd: float) -> list[tuple[float, float]]:
+    """One 1 ns logic edge in EDGE_PIECES straight pieces."""
     points = []
     for k in range(EDGE_PIECES + 1):
         level = k if rising else EDGE_PIECES - k
-        points.append((start + k * EDGE / EDGE_PIECES, f"{{vddd*{level}/{EDGE_PIECES}}}"))
+        points.append((start + k * EDGE / EDGE_PIECES, vddd * level / EDGE_PIECES))
     return points
 
 
-def clock_source() -> str:
-    """PWL of one clock period, high first, repeated for the whole run."""
-    points = edge_points(0.0, True) + edge_points(CLOCK_PERIOD / 2, False)
-    points.append((CLOCK_PERIOD, "0"))
-    return " ".join(f"{t:.6g} {v}" for t, v in points)
+def clock_points(vddd: float) -> list[tuple[float, float]]:
+    """One clock period, high first, repeated for the whole run."""
+    points = edge_points(0.0, True, vddd) + edge_points(CLOCK_PERIOD / 2, False, vddd)
+    return points + [(CLOCK_PERIOD, 0.0)]
 
 
-def reset_source() -> str:
-    """PWL of RST_N, low through the reset, then one edge to VDDD."""
-    points = [(0.0, "0")] + edge_points(RELEASE, True)
-    return " ".join(f"{t:.9g} {v}" for t, v in points)
+def reset_points(vddd: float, release: float = RELEASE) -> list[tuple[float, float]]:
+    """RST_N, low through the reset, then one edge to VDDD."""
+    return [(0.0, 0.0)] + edge_points(release, True, vddd)
 
 
-def deck(header: str, netlist: str, vin_fs: float, table: Path, probe: Path | None,
-         periods: int = TOTAL, overload: bool = False) -> str:
-    decisions = " ".join(f"v({node})" for node in DECISION_NODES)
-    currents = " ".join(SUPPLIES)
-    outputs = " ".join(f"v({net})" for net in INTEGRATORS.values()) + " v(vcm)"
-    stop = periods * CLOCK_PERIOD
-    probes = ("", "")
-    if probe is not None:
-        saved = " ".join(f"v({net})" for net in PROBES.values())
-        probes = (f"save {saved}\n", f"wrdata {probe} {saved}\n")
-    return f"""* mod_dc  Ilosa macro at a DC input of {vin_fs} FS
+def shifted(points: list[tuple[float, float]], start: float, stop: float) -> str:
+    """PWL text of the corners from start on, with start as time zero."""
+    times = np.array([t for t, _ in points])
+    volts = np.array([v for _, v in points])
+    if np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("PWL corners out of order")
+    local = [(0.0, float(np.interp(start, times, volts)))]
+    local += [(t - start, v) for t, v in points if start < t < stop]
+    local.append((stop - start, float(np.interp(stop, times, volts))))
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in local)
+
+
+def forced_points(windows: list[tuple[float, float]], step: float) -> list[float]:
+    """Forced time points every step through each window."""
+    points = set()
+    for begin, end in windows:
+        count = int(round((end - begin) / step))
+        points.update(round(begin + k * step, 15) for k in range(count + 1))
+    return sorted(points)
+
+
+def edge_windows(begin: float, end: float) -> list[tuple[float, float]]:
+    """The stretches around the CLK edges between begin and end."""
+    windows = []
+    first = int(math.floor(begin / CLOCK_PERIOD))
+    last = int(math.ceil(end / CLOCK_PERIOD))
+    for period in range(first, last + 1):
+        rise = period * CLOCK_PERIOD
+        fall = rise + CLOCK_PERIOD / 2
+        for a, b in ((rise - LEAD_WINDOW, rise), (rise, rise + EDGE_WINDOW),
+                     (fall, fall + EDGE_WINDOW)):
+            a, b = max(a, begin), min(b, end)
+            if b > a:
+                windows.append((a, b))
+    return windows
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+class Plan(NamedTuple):
+    vin_fs:   float
+    vdd:      float
+    vddd:     float
+    periods:  int
+    overload: bool = False
+    release:  float = RELEASE
+    options:  str = OPTIONS
+
+
+class Stretch(NamedTuple):
+    start:  float                     # absolute time of the stretch's time zero
+    stop:   float
+    state:  dict | None = None        # circuit node voltages at start
+    forced: tuple = ()                # absolute forced time points
+
+
+def measured_vectors(probe: bool) -> list[str]:
+    vectors = ["v(clk)"] + [f"v({node})" for node in DECISION_NODES] + list(SUPPLIES)
+    vectors += [f"v({net})" for net in INTEGRATORS.values()] + ["v(vcm)"]
+    if probe:
+        vectors += [f"v({net})" for net in PROBES.values()]
+    return vectors
+
+
+def chunks(items: list[str], size: int = 40):
+    for k in range(0, len(items), size):
+        yield items[k:k + size]
+
+
+def deck(header: str, netlist: str, plan: Plan, stretch: Stretch, table: Path,
+         raw: Path | None = None, nodes: list[str] = (), probe: bool = False,
+         keep_raw: bool = False) -> str:
+    """One ngspice run over a stretch of the whole-modulator transient.
+
+    The run writes the measured vectors to table. With nodes it also saves
+    every circuit node, and writes them to raw when it stops early (or
+    always, with keep_raw).
+    """
+    t0, stop = stretch.start, stretch.stop
+    duration = stop - t0
+    vdd, vddd = plan.vdd, plan.vddd
+    measured = measured_vectors(probe)
+    saved = measured + [node for node in nodes if node not in measured]
+    save_lines = "\n".join("save " + " ".join(group) for group in chunks(saved))
+
+    options = plan.options
+    initial = ""
+    start = "uic"
+    if stretch.state is None:
+        options += " klu"
+    else:
+        start = ""
+        initial = "\n".join(f".ic {node}={volts:.12g}" for node, volts in stretch.state.items())
+    forced = ""
+    times = [t - t0 for t in stretch.forced if t0 < t < stop]
+    if times:
+        corners = " ".join(f"{t:.12g} {1e-3 * (k % 2):g}" for k, t in enumerate(times))
+        forced = ("* forced time points, a breakpoint at each corner\n"
+                  f"vforce force 0 pwl(0 0 {corners})\nrforce force 0 1meg\n")
+    written = ""
+    if raw is not None:
+        if keep_raw:
+            written = f"write {raw}\n"
+        else:
+            written = (f"let tend = time[length(time) - 1]\n"
+                       f"if tend < {duration - 1e-12:.12g}\n  write {raw}\nend\n")
+
+    return f"""* mod_dc  Ilosa macro at a DC input of {plan.vin_fs} FS, from {t0 * 1e6:.6g} us
 .include {header}
 .include {netlist}
 .include {MACRO}
 
-.option {OPTIONS}
-
-.param tclk = {CLOCK_PERIOD}
-.param tramp = {RAMP}
+.option {options}
 
 * Supplies ramped from 0 V by their regulators at the pins. With 0.5 ohm
 * and 1 nF between the regulators and the pins, runs at reltol 1e-3 stopped
 * in the power-up with 'timestep too small' on the supply node.
-vdda_src  VDDA    0 pwl(0 0 {{tramp}} {{vdd}})
-vddd_src  VDDD    0 pwl(0 0 {{tramp}} {{vddd}})
+vdda_src  VDDA    0 pwl({shifted(ramp_points(vdd), t0, stop)})
+vddd_src  VDDD    0 pwl({shifted(ramp_points(vddd), t0, stop)})
 
 * references ramped with them, through their board impedance
-vrefp_src vrefp_s 0 pwl(0 0 {{tramp}} {REFP})
+vrefp_src vrefp_s 0 pwl({shifted(ramp_points(REFP), t0, stop)})
 rrefp     vrefp_s VREFP 1
 crefp     VREFP   0 1n
-vrefn_src vrefn_s 0 pwl(0 0 {{tramp}} {REFN})
+vrefn_src vrefn_s 0 pwl({shifted(ramp_points(REFN), t0, stop)})
 rrefn     vrefn_s VREFN 1
 crefn     VREFN   0 1n
 
 * input driver, 50 ohm with its filter capacitor
-vinp_src  vinp_s  0 pwl({input_source(vin_fs, overload, 1)})
+vinp_src  vinp_s  0 pwl({shifted(input_points(plan.vin_fs, plan.overload, 1), t0, stop)})
 rinp      vinp_s  VINP 50
 cinp      VINP    0 10p
-vinn_src  vinn_s  0 pwl({input_source(vin_fs, overload, -1)})
+vinn_src  vinn_s  0 pwl({shifted(input_points(plan.vin_fs, plan.overload, -1), t0, stop)})
 rinn      vinn_s  VINN 50
 cinn      VINN    0 10p
 
-* clock, high first so that phi1 opens the run, and reset
-vclk_src  clk     0 pwl({clock_source()}) r=0
+* clock, high first so that phi1 opens the run, and reset; a stretch
+* starts on a period boundary, so the clock needs no shift
+vclk_src  clk     0 pwl({" ".join(f"{t:.9g} {v:.9g}" for t, v in clock_points(vddd))}) r=0
 rclk      clk     CLK 50
-vrst_src  rst_s   0 pwl({reset_source()})
+vrst_src  rst_s   0 pwl({shifted(reset_points(vddd, plan.release), t0, stop)})
 rrst      rst_s   RST_N 50
 
 * pad and board trace of the digital inputs
@@ -185,18 +310,247 @@ cy24 y2t4 0 10f
 cy25 y2t5 0 10f
 cy26 y2t6 0 10f
 
+{forced}{initial}
+
 .control
 set num_threads=1
 set wr_singlescale
-save v(clk) {decisions} {currents} {outputs}
-{probes[0]}tran 1n {stop:.6g} 0 2n uic
+set filetype=binary
+{save_lines}
+tran 1n {duration:.12g} 0 {MAX_STEP:g} {start}
 rusage all
-wrdata {table} v(clk) {decisions} {currents} {outputs}
-{probes[1]}print length(time)
+wrdata {table} {" ".join(measured)}
+{written}print length(time)
 .endc
 
 .end
 """
+
+
+def names_deck(header: str, netlist: str) -> str:
+    """A few picoseconds of the macro, only to list its circuit nodes."""
+    return f"""* mod_dc  Ilosa macro, node list
+.include {header}
+.include {netlist}
+.include {MACRO}
+vdda_src VDDA 0 0
+vddd_src VDDD 0 0
+xdut VDDA VDDD 0 VINP VINN VREFP VREFN VCM CLK RST_N
++ y1 y2t0 y2t1 y2t2 y2t3 y2t4 y2t5 y2t6 ilosa
+vinp VINP 0 0
+vinn VINN 0 0
+vrefp VREFP 0 0
+vrefn VREFN 0 0
+vclk CLK 0 0
+vrst RST_N 0 0
+.control
+set num_threads=1
+set filetype=binary
+save all
+tran 1p 2p 0 1p uic
+write names.raw
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Raw files and node states
+# -----------------------------------------------------------------------------
+
+def read_raw(path: Path) -> tuple[list[str], np.ndarray]:
+    """Names and data of an ngspice binary raw file of real vectors."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no raw file written")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise measure.MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise measure.MeasureError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise measure.MeasureError(f"{path}: complex data")
+    names = [line.split("\t")[2] for line in header if line.startswith("\t")]
+    if len(names) != count:
+        raise measure.MeasureError(f"{path}: {len(names)} names for {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != count * points:
+        raise measure.MeasureError(f"{path}: {data.size} values for {points} points "
+                                   f"of {count} variables")
+    return names, data.reshape(points, count)
+
+
+def circuit_nodes(names: list[str]) -> list[str]:
+    """Node voltages, without branch currents and device-internal nodes."""
+    return [name for name in names if name.startswith("v(") and "#" not in name]
+
+
+def state_at(names: list[str], data: np.ndarray, local: float) -> dict:
+    """Every circuit node voltage at local time, from a raw file's data."""
+    if names[0] != "time":
+        raise measure.MeasureError("raw file does not start with time")
+    t = data[:, 0]
+    if not t[0] <= local <= t[-1]:
+        raise measure.MeasureError(f"state at {local:.6g} s outside the raw file")
+    index = {name: k for k, name in enumerate(names)}
+    return {node: float(np.interp(local, t, data[:, index[node]]))
+            for node in circuit_nodes(names)}
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+class Result(NamedTuple):
+    end:        float             # last time reached, local
+    completed:  bool
+    accepted:   int
+    rejected:   int
+    iterations: int
+
+
+# rusage counts the transient lines twice, so the totals are read
+RUSAGE = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints",
+          "iterations": "Total iterations"}
+
+
+def run_ngspice(text: str, path: Path, table: Path, duration: float) -> Result:
+    path.write_text(text)
+    table.unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
+    lower = log.lower()
+    # a stopped transient ends ngspice with exit code 1 and an error line
+    stopped = "timestep too small" in lower and "simulation(s) aborted" in lower
+    failed = not stopped and (result.returncode != 0 or "fatal" in lower or "error" in lower)
+    if failed or not table.is_file():
+        print(result.stdout[-3000:] + result.stderr[-3000:], file=sys.stderr)
+        raise measure.MeasureError(f"ngspice failed ({result.returncode}) in {path.name}")
+
+    counts = {}
+    for key, label in RUSAGE.items():
+        found = re.findall(rf"^{label}\s*=\s*(\d+)", log, re.MULTILINE)
+        if not found:
+            raise measure.MeasureError(f"{path.name}: no '{label}' in the log")
+        counts[key] = int(found[-1])
+    times = np.loadtxt(table, usecols=0, ndmin=1)
+    end = float(times[-1])
+    completed = not stopped and end >= duration - 1e-12
+    if not completed and not stopped:
+        raise measure.MeasureError(f"{path.name}: ended at {end:.6g} s of {duration:.6g} s "
+                                   "without a stop")
+    return Result(end, completed, **counts)
+
+
+def list_nodes(header: str, netlist: str, workdir: Path) -> list[str]:
+    path = workdir / "names.sp"
+    path.write_text(names_deck(header, netlist))
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                            capture_output=True, text=True)
+    path.with_suffix(".log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed ({result.returncode}) listing the nodes")
+    names, _ = read_raw(workdir / "names.raw")
+    (workdir / "names.raw").unlink()
+    nodes = circuit_nodes(names)
+    if len(nodes) < 100:
+        raise measure.MeasureError(f"only {len(nodes)} circuit nodes listed")
+    return nodes
+
+
+class Transient(NamedTuple):
+    table:      np.ndarray        # rows of the measured vectors, absolute time
+    restarts:   list
+    accepted:   int
+    rejected:   int
+    iterations: int
+
+
+def transient(header: str, netlist: str, plan: Plan, workdir: Path, probe: bool = False,
+              forced: tuple = ()) -> Transient:
+    """The whole transient, restarted from the saved state after each stop."""
+    nodes = list_nodes(header, netlist, workdir)
+    stop = plan.periods * CLOCK_PERIOD
+    stretch = Stretch(0.0, stop, None, forced)
+    pieces, restarts = [], []
+    level = 0
+    totals = np.zeros(3, dtype=int)
+    while True:
+        name = f"stretch{len(restarts)}"
+        table, raw = workdir / f"{name}.txt", workdir / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        text = deck(header, netlist, plan, stretch, table, raw, nodes, probe)
+        result = run_ngspice(text, workdir / f"{name}.sp", table, stretch.stop - stretch.start)
+        totals += (result.accepted, result.rejected, result.iterations)
+        rows = np.loadtxt(table, ndmin=2)
+        rows[:, 0] += stretch.start
+        pieces.append(rows)
+        if result.completed:
+            break
+
+        failed = stretch.start + result.end
+        if len(restarts) == MAX_RESTARTS:
+            raise measure.MeasureError(f"stopped again at {failed * 1e6:.6g} us after "
+                                       f"{MAX_RESTARTS} restarts")
+        resume = math.floor((failed - GUARD) / CLOCK_PERIOD + 1e-9) * CLOCK_PERIOD
+        if resume > stretch.start + GUARD:
+            names, data = read_raw(raw)
+            state = state_at(names, data, resume - stretch.start)
+            level = 1
+        else:
+            # the retry from the same state replaces the stretch that failed
+            resume, state = stretch.start, stretch.state
+            pieces.pop()
+            level += 1
+        if level > RESCUE_LEVELS:
+            raise measure.MeasureError(f"stopped at {failed * 1e6:.6g} us at every "
+                                       "forced step tried")
+        raw.unlink(missing_ok=True)
+
+        # forced points through the clock edges of a stretch that failed twice
+        step, rescue = 0.0, []
+        reach = min(stop, max(failed, resume) + RESCUE_PERIODS * CLOCK_PERIOD)
+        if level > 1:
+            step = RESCUE_STEP / 2 ** (level - 2)
+            windows = edge_windows(resume, reach) + [(max(resume, failed - LEAD_WINDOW),
+                                                      min(stop, failed + LEAD_WINDOW))]
+            rescue = forced_points(windows, step)
+        kept = tuple(t for t in forced if t > reach or not rescue)
+        restarts.append((failed, resume, step))
+        density = f"forced points every {step * 1e9:g} ns to {reach * 1e6:.4f} us" if rescue \
+            else "the same settings"
+        print(f"restart {len(restarts)}: stopped at {failed * 1e6:.6f} us (period "
+              f"{int(failed / CLOCK_PERIOD)}), resumed from period "
+              f"{int(round(resume / CLOCK_PERIOD))} with {density}")
+        stretch = Stretch(resume, stop, state, tuple(sorted(set(rescue) | set(kept))))
+
+    return Transient(join(pieces), restarts, *totals)
+
+
+def join(pieces: list[np.ndarray]) -> np.ndarray:
+    """One table from the stretches, each cut where the next one starts."""
+    kept = []
+    for k, rows in enumerate(pieces):
+        if k + 1 < len(pieces):
+            if pieces[k + 1][0, 0] <= rows[0, 0]:
+                raise measure.MeasureError("a stretch starts before the one it follows")
+            rows = rows[rows[:, 0] < pieces[k + 1][0, 0]]
+        kept.append(rows)
+    table = np.vstack(kept)
+    if not np.all(np.diff(table[:, 0]) > 0):
+        raise measure.MeasureError("stretches overlap or run backwards")
+    return table
+
+
+def write_table(path: Path, rows: np.ndarray) -> None:
+    np.savetxt(path, rows, fmt="%.12e")
 
 
 # -----------------------------------------------------------------------------
@@ -213,9 +567,10 @@ def integrator_outputs(table: dict, times) -> tuple[np.ndarray, np.ndarray, np.n
     return differential, common, levels["vcm"]
 
 
-def table_columns() -> list[str]:
-    return (["time", "clk"] + list(DECISION_NODES) + list(SUPPLIES)
-            + list(INTEGRATORS) + ["vcm"])
+def table_columns(probe: bool = False) -> list[str]:
+    columns = (["time", "clk"] + list(DECISION_NODES) + list(SUPPLIES)
+               + list(INTEGRATORS) + ["vcm"])
+    return columns + (list(PROBES) if probe else [])
 
 
 def figures(table_path: Path, vin_fs: float, vdd: float, vddd: float, workdir: Path) -> dict:
@@ -247,7 +602,6 @@ def figures(table_path: Path, vin_fs: float, vdd: float, vddd: float, workdir: P
         "peak_output_v":     float(np.max(np.abs(differential))),
         "cm_release_mv":     float(np.max(np.abs(release_common - release_vcm))) * 1e3,
         "cm_offset_mv":      float(np.max(np.abs(np.mean(common - vcm, axis=1)))) * 1e3,
-        "points_per_period": len(table["time"]) / TOTAL,
     }
 
 
@@ -271,24 +625,68 @@ def overload_figures(table_path: Path, vddd: float) -> dict:
     }
 
 
-def simulate(deck_text: str, deck_path: Path, table: Path) -> dict:
-    deck_path.write_text(deck_text)
-    began = time.process_time()
-    started = time.time()
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck_path.with_suffix(".log").write_text(log)
-    cpu = time.process_time() - began
-    children = os.times()
-    # ngspice still writes the table after an aborted transient
-    aborted = "simulation(s) aborted" in log or "timestep too small" in log.lower()
-    if result.returncode != 0 or aborted or "fatal" in log.lower() or not table.is_file():
-        print(result.stdout[-3000:] + result.stderr[-3000:], file=sys.stderr)
-        raise measure.MeasureError(f"ngspice failed ({result.returncode})")
-    return {"cpu_min": (children.children_user + children.children_system + cpu) / 60.0,
-            "wall_min": (time.time() - started) / 60.0}
+def run_figures(run: Transient, periods: int) -> dict:
+    return {
+        "restarts":          len(run.restarts),
+        "points_per_period": run.accepted / periods,
+        "rejected_share":    run.rejected / max(run.accepted + run.rejected, 1),
+        "newton_per_point":  run.iterations / max(run.accepted, 1),
+    }
 
+
+# -----------------------------------------------------------------------------
+# Restart check
+# -----------------------------------------------------------------------------
+
+def period_ends(rows: np.ndarray, vddd: float, begin: float, end: float):
+    """Integrator outputs at each rising CLK edge, and the decisions at each falling one."""
+    table = {name: rows[:, k] for k, name in enumerate(table_columns())}
+    rises = measure.rising_edges(table, vddd)
+    rises = rises[(rises > begin) & (rises < end)]
+    differential, _, _ = integrator_outputs(table, rises)
+    captured = measure.capture(table, vddd, min_edges=1, start=begin)
+    return differential, captured.bits[captured.times < end]
+
+
+def compare_restart(unbroken: np.ndarray, restarted: np.ndarray, vddd: float,
+                    begin: float, end: float) -> dict:
+    """Largest x1 to x4 difference and decision mismatches after a restart."""
+    reference, bits = period_ends(unbroken, vddd, begin, end)
+    again, bits_again = period_ends(restarted, vddd, begin, end)
+    if reference.shape != again.shape or reference.shape[1] == 0:
+        raise measure.MeasureError(f"period ends {reference.shape} against {again.shape}")
+    if bits.shape != bits_again.shape:
+        raise measure.MeasureError(f"decisions {bits.shape} against {bits_again.shape}")
+    return {"restart_error_mv": float(np.max(np.abs(again - reference))) * 1e3,
+            "restart_decision_errors": int(np.sum(np.any(bits != bits_again, axis=1))),
+            "restart_periods": reference.shape[1]}
+
+
+def restart_check(header: str, netlist: str, plan: Plan, workdir: Path) -> dict:
+    """Eight periods run unbroken and again from the saved state at their start."""
+    nodes = list_nodes(header, netlist, workdir)
+    begin, end = CHECK_FROM * CLOCK_PERIOD, (CHECK_FROM + CHECK_SPAN) * CLOCK_PERIOD
+    table, raw = workdir / "unbroken.txt", workdir / "unbroken.raw"
+    text = deck(header, netlist, plan, Stretch(0.0, end), table, raw, nodes, keep_raw=True)
+    if not run_ngspice(text, workdir / "unbroken.sp", table, end).completed:
+        raise measure.MeasureError("the unbroken run stopped")
+    unbroken = np.loadtxt(table, ndmin=2)
+    names, data = read_raw(raw)
+    state = state_at(names, data, begin)
+    raw.unlink()
+
+    table = workdir / "restarted.txt"
+    text = deck(header, netlist, plan, Stretch(begin, end, state), table)
+    if not run_ngspice(text, workdir / "restarted.sp", table, end - begin).completed:
+        raise measure.MeasureError("the restarted run stopped")
+    restarted = np.loadtxt(table, ndmin=2)
+    restarted[:, 0] += begin
+    return compare_restart(unbroken, restarted, plan.vddd, begin, end - CLOCK_PERIOD / 4)
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Ilosa macro at a DC input")
@@ -296,6 +694,12 @@ def main(argv=None) -> int:
                         help="also write the phases and CMFB node to probe.txt")
     parser.add_argument("--overload", action="store_true",
                         help="take the input past full scale and report the recovery")
+    parser.add_argument("--restart-check", action="store_true",
+                        help="run eight periods unbroken and restarted, and compare")
+    parser.add_argument("--reference", action="store_true",
+                        help="run at the first build's step settings")
+    parser.add_argument("--forced", type=float, default=0.0, metavar="NS",
+                        help="forced time points every NS ns through every clock edge")
     arguments = parser.parse_args(argv)
 
     header = environment("SIGNOFF_HEADER")
@@ -304,19 +708,35 @@ def main(argv=None) -> int:
     vin_fs = number("SIGNOFF_VIN_FS")
     vdd = number("SIGNOFF_VDD")
     vddd = number("SIGNOFF_VDDD")
+    began = time.process_time()
 
-    table = workdir / "mod_dc.txt"
-    table.unlink(missing_ok=True)
-    probe = workdir / "probe.txt" if arguments.probe else None
-    periods = OVERLOAD_TOTAL if arguments.overload else TOTAL
-    text = deck(header, netlist, vin_fs, table, probe, periods, arguments.overload)
-    timing = simulate(text, workdir / "mod_dc.sp", table)
-
-    if arguments.overload:
-        values = overload_figures(table, vddd)
+    options = REFERENCE if arguments.reference else OPTIONS
+    if arguments.restart_check:
+        release = (CHECK_RESET + 0.25) * CLOCK_PERIOD
+        plan = Plan(vin_fs, vdd, vddd, CHECK_FROM + CHECK_SPAN, release=release, options=options)
+        values = restart_check(header, netlist, plan, workdir)
     else:
-        values = figures(table, vin_fs, vdd, vddd, workdir)
-    values.update(timing)
+        periods = OVERLOAD_TOTAL if arguments.overload else TOTAL
+        plan = Plan(vin_fs, vdd, vddd, periods, arguments.overload, options=options)
+        forced = ()
+        if arguments.forced > 0:
+            windows = edge_windows(0.0, periods * CLOCK_PERIOD)
+            forced = tuple(forced_points(windows, arguments.forced * 1e-9))
+        run = transient(header, netlist, plan, workdir, arguments.probe, forced)
+        table = workdir / "mod_dc.txt"
+        columns = len(table_columns())
+        write_table(table, run.table[:, :columns])
+        if arguments.probe:
+            write_table(workdir / "probe.txt", run.table[:, [0] + list(range(columns, run.table.shape[1]))])
+        if arguments.overload:
+            values = overload_figures(table, vddd)
+        else:
+            values = figures(table, vin_fs, vdd, vddd, workdir)
+        values.update(run_figures(run, periods))
+
+    children = os.times()
+    values["cpu_min"] = (children.children_user + children.children_system
+                         + time.process_time() - began) / 60.0
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

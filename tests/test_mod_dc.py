@@ -191,32 +191,153 @@ def test_overload_without_recovery_fails(tmp_path):
         mod_dc.overload_figures(short, VDDD)
 
 
-def pwl_levels(text, times, vddd=1.2, repeat=None):
+def pwl_levels(text, times, repeat=None):
     """Evaluate a PWL written by mod_dc at the given times."""
     body = text.split()
-    pairs = list(zip(body[0::2], body[1::2]))
-    t = np.array([float(a) for a, _ in pairs])
-    v = np.array([eval(b.strip("{}"), {"vddd": vddd}) for _, b in pairs])
+    t = np.array([float(a) for a in body[0::2]])
+    v = np.array([float(b) for b in body[1::2]])
     if repeat is not None:
         times = np.mod(times, repeat)
     return np.interp(times, t, v)
+
+
+def corners(points):
+    return " ".join(f"{t:.9g} {v:.9g}" for t, v in points)
 
 
 def test_clock_is_high_first_and_falls_at_half_period():
     period = mod_dc.CLOCK_PERIOD
     times = np.array([0.0, 0.5e-9, 1e-9, period / 4, period / 2 + 0.5e-9,
                       period / 2 + 1e-9, 0.75 * period, 2 * period + 1e-9])
-    levels = pwl_levels(mod_dc.clock_source(), times, repeat=period)
+    levels = pwl_levels(corners(mod_dc.clock_points(1.2)), times, repeat=period)
     assert levels == pytest.approx([0.0, 0.6, 1.2, 1.2, 0.6, 0.0, 0.0, 1.2], abs=1e-9)
 
 
 def test_edges_come_in_pieces():
-    corners = len(mod_dc.clock_source().split()) // 2
-    assert corners == 2 * (mod_dc.EDGE_PIECES + 1) + 1
+    assert len(mod_dc.clock_points(1.2)) == 2 * (mod_dc.EDGE_PIECES + 1) + 1
 
 
 def test_reset_released_once():
     release = mod_dc.RELEASE
     times = np.array([0.0, release - 1e-9, release + 0.5e-9, release + 1e-9, 2 * release])
-    levels = pwl_levels(mod_dc.reset_source(), times)
+    levels = pwl_levels(corners(mod_dc.reset_points(1.2)), times)
     assert levels == pytest.approx([0.0, 0.0, 0.6, 1.2, 1.2], abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Restarted stretches
+# -----------------------------------------------------------------------------
+
+def test_shifted_source_starts_where_the_stretch_starts():
+    ramp = mod_dc.ramp_points(3.0)
+    text = mod_dc.shifted(ramp, 0.25e-6, 2e-6)
+    levels = pwl_levels(text, np.array([0.0, 0.25e-6, 0.75e-6, 1.5e-6]))
+    assert levels == pytest.approx([0.75, 1.5, 3.0, 3.0], abs=1e-9)
+
+    # the overload step keeps its absolute time
+    points = mod_dc.input_points(0.5, True, 1)
+    begin = (mod_dc.RESET_PERIODS + mod_dc.SETTLE + mod_dc.OVERLOAD_BEFORE) * mod_dc.CLOCK_PERIOD
+    start = 10 * mod_dc.CLOCK_PERIOD
+    text = mod_dc.shifted(points, start, 200 * mod_dc.CLOCK_PERIOD)
+    before, during = pwl_levels(text, np.array([begin - start - 1e-9, begin - start + 10e-9]))
+    assert before == pytest.approx(mod_dc.VCM_IN + 0.25, abs=1e-9)
+    assert during == pytest.approx(mod_dc.VCM_IN + mod_dc.OVERLOAD_FS / 2, abs=1e-9)
+
+
+def test_shifted_source_refuses_corners_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        mod_dc.shifted([(0.0, 0.0), (2e-9, 1.0), (1e-9, 0.5)], 0.0, 5e-9)
+
+
+def test_forced_points_cover_each_edge():
+    period = mod_dc.CLOCK_PERIOD
+    windows = mod_dc.edge_windows(period, 2 * period)
+    assert (period, period + mod_dc.EDGE_WINDOW) in windows
+    assert (1.5 * period, 1.5 * period + mod_dc.EDGE_WINDOW) in windows
+    assert (2 * period - mod_dc.LEAD_WINDOW, 2 * period) in windows
+    assert all(period <= a < b <= 2 * period for a, b in windows)
+    points = mod_dc.forced_points([(0.0, 2e-9), (1e-9, 3e-9)], 0.5e-9)
+    assert points == pytest.approx([k * 0.5e-9 for k in range(7)])
+
+
+def raw_file(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}",
+              "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    path.write_bytes(blob + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_state_is_read_from_the_raw_file(tmp_path):
+    names = ["time", "v(a)", "i(vdd)", "v(xdut.b)", "v(xdut.xm1.n1#dint)"]
+    rows = [[0.0, 1.0, 5.0, 2.0, 9.0], [1e-9, 3.0, 5.0, 2.5, 9.0], [2e-9, 4.0, 5.0, 3.0, 9.0]]
+    raw_file(tmp_path / "run.raw", names, rows)
+    read, data = mod_dc.read_raw(tmp_path / "run.raw")
+    assert read == names
+    state = mod_dc.state_at(read, data, 0.5e-9)
+    assert state == pytest.approx({"v(a)": 2.0, "v(xdut.b)": 2.25})
+    with pytest.raises(measure.MeasureError):
+        mod_dc.state_at(read, data, 3e-9)
+
+
+def test_short_or_missing_raw_file_fails(tmp_path):
+    raw_file(tmp_path / "short.raw", ["time", "v(a)"], [[0.0, 1.0]], points=2)
+    with pytest.raises(measure.MeasureError, match="values"):
+        mod_dc.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(measure.MeasureError, match="binary"):
+        mod_dc.read_raw(tmp_path / "text.raw")
+    with pytest.raises(measure.MeasureError):
+        mod_dc.read_raw(tmp_path / "missing.raw")
+
+
+def test_restart_writes_every_node_as_initial_condition(tmp_path):
+    plan = mod_dc.Plan(0.3141, VDD, VDDD, 40)
+    stretch = mod_dc.Stretch(12 * mod_dc.CLOCK_PERIOD, 40 * mod_dc.CLOCK_PERIOD,
+                             {"v(xdut.b)": 1.25, "v(vcm)": 1.65}, (13 * mod_dc.CLOCK_PERIOD + 1e-9,))
+    text = mod_dc.deck("h.spice", "n.spice", plan, stretch, tmp_path / "t.txt")
+    assert ".ic v(xdut.b)=1.25" in text and ".ic v(vcm)=1.65" in text
+    assert " uic" not in text and " klu" not in text
+    assert "vforce force 0 pwl(0 0 1.5725e-07 0)" in text
+    first = mod_dc.deck("h.spice", "n.spice", plan, mod_dc.Stretch(0.0, 1e-6), tmp_path / "t.txt")
+    assert " uic" in first and " klu" in first and ".ic" not in first
+
+
+def test_stretches_join_where_the_next_one_starts():
+    first = np.array([[0.0, 1.0], [1.0, 1.0], [2.0, 1.0], [3.0, 1.0]])
+    second = np.array([[2.0, 2.0], [2.5, 2.0], [4.0, 2.0]])
+    joined = mod_dc.join([first, second])
+    assert joined[:, 0] == pytest.approx([0.0, 1.0, 2.0, 2.5, 4.0])
+    assert joined[:, 1] == pytest.approx([1.0, 1.0, 2.0, 2.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        mod_dc.join([second, first])
+    with pytest.raises(measure.MeasureError):
+        mod_dc.join([first, first])
+
+
+def restart_rows(bits, offset=0.0, flip_at=None):
+    table = clock_table(bits, bits, samples_per_period=64)
+    if flip_at is not None:
+        late = table["time"] > flip_at
+        table["y1"] = np.where(late, VDDD - table["y1"], table["y1"])
+    levels = integrator_levels(table["time"])
+    levels["x3p"] = levels["x3p"] + offset
+    columns = [table["time"], table["clk"]] + [table[name] for name in measure.DECISIONS]
+    columns += [np.zeros(len(table["time"]))] * 3 + list(levels.values())
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("offset", [0.05e-3, 0.2e-3])
+def test_restart_comparison_reads_the_difference(ideal_record, offset):
+    period = mod_dc.CLOCK_PERIOD
+    begin, end = 16 * period, 24 * period
+    reference = restart_rows(ideal_record[:30])
+    values = mod_dc.compare_restart(reference, restart_rows(ideal_record[:30], offset),
+                                    VDDD, begin, end)
+    assert values["restart_error_mv"] == pytest.approx(offset * 1e3, rel=1e-6)
+    assert values["restart_decision_errors"] == 0
+    assert values["restart_periods"] == 8
+    flipped = mod_dc.compare_restart(reference, restart_rows(ideal_record[:30], 0.0, 20 * period),
+                                     VDDD, begin, end)
+    assert flipped["restart_decision_errors"] == 4
