@@ -247,7 +247,9 @@ full-scale codes is longer than two periods for tones from 1 to 190 kHz at
 operation. With integrators clipped at ±2 V, the ideal loop recovers 22
 periods after an input of 1.25 FS for 16 periods returns to 0.5 FS
 (scratch script). The transistor run mod_overload holds this at
-slow_cold, with the project row stage2_recovery at 40 periods.
+slow_cold, with the project row stage2_recovery at 40 periods. That
+detector counted codes 0 and 7 together and fired in normal operation
+(section 2.34), and it has been replaced.
 
 2.20 INT3 settling at slow_cold
 -------------------------------
@@ -549,6 +551,94 @@ rising CLK edge (scratch run of the mod_dc command, 47 CPU minutes). Up to
 the stop, x1 followed Δx1 = 0.0632 − 0.2000·y1 and y1 averaged 0.325 over
 periods 40 to 124.
 
+2.34 Overload reset in normal operation
+---------------------------------------
+
+The detector of section 2.19 counted codes 0 and 7 together, while its
+comment and the ideal-loop check behind it counted runs of one code. A
+busy stage 2 alternates between the two (0, 7, 0, 7), so four full-scale
+codes of either sign in a row are common. The whole tt run at 0.3141 FS
+of section 2.32 shows 38% of the flash codes at 0 or 7 and a stage-2 reset
+in period 79, and the ideal loop with the drawn counts fires that rule 2
+to 8 times in 4096 periods at each of the ten tones of
+tests/cases/ovld_tones.txt.
+
+The detector now looks at x4 itself. Two ilosa_cmp1 comparators in stage
+2 compare x4p and x4n with VREFP, so each input pair trips at zero when
+x4 passes +1 V or −1 V with its common mode at VCM. They strobe with the
+flash, and their SR latches hold a decision for one period. ilosa_ovld is
+now an hv NOR3 and inverter that combines the two decisions with the
+global reset into RST2 and RST2B. In the ideal loop |x4| stays within
+0.56 V at every tone at −6 and −1 dBFS (tests/test_ovld.py counts no
+reset), and a burst of 1.25 FS trips it. The detector and its combiner
+take 54 hv MOS in place of 154 MOS with the old level shifter. A scratch
+bench of the detector alone with the real strobe put the threshold at
+0.995 to 1.000 V at the four corners, with the reset released one period
+later.
+
+2.35 One device a finger in the extracted INT1
+----------------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn INT1
+entered the macro with 244 MOS against 43 in its schematic, and the
+dummies were simulated as well. Device evaluation is about 84% of a
+whole-macro run. scripts/merge_fingers.py now writes each group of
+fingers with the same gate, bulk, drain and source pair, W and L as one
+device (w summed, ng the count, junction areas and perimeters summed per
+terminal) and drops the shorted dummies, as LVS compares them. signoff
+takes that netlist through the extracted key of each drawn cell, and
+passes its lvs and pex there (signoff run signoff/ilosa_int1.toml --only
+drawn). INT1 comes to 43 MOS, ota1 to 17 from 186, every one of the 621
+parasitic capacitors is kept, and the macro as simulated has 794 MOS.
+
+ota1_ac at tt reads 84.329 dB, 78.59° and 87.94° merged against
+84.330 dB, 78.67° and 87.95° finger by finger (signoff sim, nominal). The
+gate resistance term of the kit's model counts once a device, which
+accounts for the 0.08°. Over the 32 mismatch samples of the ota1 gain row
+the merged devices spread about three times wider, since the kit draws
+its length variation once a device, and the worst gain is 83.50 dB
+against 83.58 dB (signoff run signoff/ilosa_ota1.toml).
+
+2.36 Stops that no step setting removes
+---------------------------------------
+
+Every whole run of the second build stopped with 'timestep too small',
+whatever the step control. After a failed Newton step ngspice cuts the
+step by eight and starts Newton again from its last iterate, and the
+kit's OSDI devices evaluate at that iterate, so once a step diverges every
+retry fails down to 2.5e-21 s. An unbroken run stops at the same instant
+every time. A fresh run started from the node voltages of an earlier
+instant takes other steps, and so a stop turns on numerical detail.
+
+mod_dc therefore saves every circuit node voltage of the run, and a run
+that stops is started again from the last period start at least 10 ns
+before the stop, with each node voltage given as .ic and without uic, so
+that ngspice solves the devices' internal nodes from them. A stretch that
+stops again before it gets 10 ns past its start is run again from the
+same state with forced time points through its clock edges every 0.5 ns,
+then 0.25 and 0.125 ns. KLU refuses .ic, so a restarted stretch runs on
+the sparse solver. Each run prints its restarts and where they fell.
+
+The 40-period profiles of section 6.4 stopped as often as before with
+every faster setting tried, and each stop was passed by one restart from
+the same settings, except one with two-piece clock edges, which needed
+the forced points.
+
+2.37 Restart exactness at the relaxed tolerance
+-----------------------------------------------
+
+A restart from every node voltage at the start of period 32, run for
+eight periods beside an unbroken run at the first build's step settings,
+matched it within 0.019 mV on x1 to x4 at every period end with the same
+decisions (scratch run, schematic INT1 and the old detector). At the
+relaxed truncation tolerance of the whole runs (trtol 20) the same
+comparison gave 0.20 to 0.23 mV, almost all of it on x4 at INT4's low
+bias, with the same decisions. Two runs that take different steps at
+trtol 20 differ by its integration error, so tests/test_restart.py holds
+the restart to 0.1 mV at the first build's settings, keeps the trtol 20
+case as a listed miss, and a rescued run is judged on its whole-run
+figures against a denser reference (section 6.5).
+
 3. Departures from the architecture
 ===================================
 
@@ -563,10 +653,11 @@ architecture. The departures below remain.
   INT4, about 2.2 mW against the 1.8 mW budget of both. This is an estimate
   from the schematic, not a measured figure; the macro's analog power is
   measured by mod_dc.
-- ilosa_vcmstart (section 2.16) and ilosa_ovld (section 2.19) are blocks
-  that the architecture does not list. ilosa_ovld adds 140 lv MOS to the
-  macro, and the phase path lost three complement drivers (P1B, P2DB and
-  STBB, which drove no switch).
+- ilosa_vcmstart (section 2.16) is a block that the architecture does
+  not list. The overload detector of section 2.34 is two ilosa_cmp1
+  comparators in stage 2 with ilosa_ovld as their hv reset combiner. The
+  phase path lost three complement drivers (P1B, P2DB and STBB, which
+  drove no switch).
 - INT3's Cy1 is not on x2 in φ1, since its plate sits at VCM then, so the
   φ1 load of INT2 is Cx2 and its switches rather than the 5.5 pF planned.
 - mod_dc feeds VDDA and VDDD from ideal sources at the pins, ramped over
@@ -851,6 +942,43 @@ With the new phase generator and INT1 tracks, the clean-clone `.ci/run`
 of commit c666b35 took 38 minutes. signoff/ilosa_ota1.toml ended SIGNOFF
 PASS, and signoff/ilosa.toml and signoff/ilosa_int1.toml ended SIGNOFF
 OPEN. All nine mod_dc runs ended at the 25-minute limit.
+
+6.4 Step settings of this build
+-------------------------------
+
+The profiles below ran the mod_dc deck for 40 periods at tt and
+0.3141 FS through the restart loop of section 2.36 (scratch runs of the
+mod_dc code with the macro of before section 2.34 and INT1 from its
+schematic, 894 MOS, on a machine shared with two to six other runs). All
+use gear at reltol 1e-3 with a 2 ns step limit unless the row says
+otherwise.
+
+=================================================  =======  ========  ======  ========
+Setting                                            CPU s    Points a  Newton  Restarts
+                                                            period    a point
+=================================================  =======  ========  ======  ========
+first build's settings (trtol 7), KLU              333      368       4.85    0
+trtol 20                                           282      235       5.24    1
+trtol 50                                           220      248       4.86    2
+trtol 20, vntol 1e-4, abstol 1e-9                  245      229       4.88    0
+the same with a 5 ns step limit                    278      201       5.61    1
+the same with a 10 ns step limit                   300      188       5.66    1
+the same with maxord 3                             251      229       4.88    0
+the same with two-piece clock edges                307      225       5.18    2
+reltol 2e-3, trtol 20, vntol 1e-4, abstol 1e-9     304      192       5.66    3
+trapezoidal, trtol 7                               245      246       4.92    0
+trapezoidal, trtol 20                              stopped three times in 24 periods
+=================================================  =======  ========  ======  ========
+
+The restarts of the trtol 50 row ran with forced points every 0.25 ns
+for two periods, an earlier form of the rescue. Every setting comes to
+about 1120 to 1310 Newton iterations a period, so
+the longer steps of a looser tolerance or a larger step limit were paid
+back in iterations and rejected points. Each restart costs about one
+period lost, the load of the deck and the sparse solver from then on
+(the factor time per iteration is about three times that of KLU). mod_dc
+runs gear at reltol 1e-3, trtol 20, vntol 1e-4 and abstol 1e-9, with the
+2 ns step limit and the four-piece clock edges.
 
 7. Crossings
 ============

@@ -265,8 +265,165 @@ this build.
    * - R23
      - Once saturated, stage 2 stayed in a limit cycle.
      - high
-     - ilosa_ovld resets INT3 and INT4 for one period after four
-       full-scale flash codes in a row.
+     - Two comparators on x4 at ±1 V reset INT3 and INT4 for one period
+       (R24 replaced the count of full-scale codes).
      - Bench mod_overload at slow_cold, project row stage2_recovery,
-       outside CI: recovered in 24 periods (limit 40), design notes
-       section 6.3. The model's burst test comes with the model.
+       outside CI, design notes section 6.5. The model's burst test comes
+       with the model.
+
+4. Findings of the review of the second build
+=============================================
+
+The second build was reviewed at its schematics, benches, layout scripts,
+pending list and design notes, and run on a clean clone, with a whole run
+at tt, 40-period profiles of the mod_dc deck and the ideal loop with the
+drawn detector. The table keeps each finding with the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The overload detector counted codes 0 and 7 together, so the 0, 7,
+       0, 7 alternations of a busy stage 2 tripped it (a reset in period
+       79 of the tt run at 0.3141 FS).
+     - high
+     - Two ilosa_cmp1 comparators on x4 against VREFP, each holding a
+       one-period reset of INT3 and INT4 (design notes section 2.34).
+     - tests/test_ovld.py (no reset over tones from 1 to 190 kHz at −6
+       and −1 dBFS in the ideal loop with the detector as built);
+       mod_overload at slow_cold, outside CI. The model carries the
+       detector when it is built.
+   * - R25
+     - The whole run at tt stopped in period 125, and 201 of the 1095 MOS
+       came from one device a finger in the extracted INT1.
+     - high
+     - INT1 and ota1 through the project's merged extraction, the new
+       detector (794 MOS in all), trtol 20 and a rescue from the saved
+       node voltages (design notes sections 2.35 and 2.36).
+     - Every CI run of mod_dc completes and prints restarts, cpu_min,
+       points_per_period and newton_per_point; rows function_typical,
+       dc_tracking and analog_power.
+   * - R26
+     - ota1's class-AB gates are fed through capacitors and leaks, a
+       pole-zero pair inside the loop bandwidth.
+     - high
+     - A DC-coupled class-AB control (not built yet).
+     - int1_settling on the extracted INT1 (pending).
+   * - R27
+     - The noise bench took the opamp share as the total less the
+       theoretical kT/C, with noiseless pin resistors.
+     - high
+     - Passive share from the same network and run, INT2's reference
+       capacitor shared with Cs2 (not built yet).
+     - input_noise on both views (pending).
+   * - R28
+     - The opamps of INT3 and INT4 had no stability bench.
+     - medium
+     - An ota3_ac bench in both integrators and both phases (not built
+       yet).
+     - Rows ota3_phase_margin and ota3_cm_phase_margin (pending).
+   * - R29
+     - Benches stood in for the circuit: an ideal bias in ota1_ac, a flash
+       driven from 50 Ω, ota2 as the spare bias load of int1_settle.
+     - medium
+     - The real bias, INT4 and the macro's loads (not built yet).
+     - The same rows, rerun.
+   * - R30
+     - VCM sat 10 to 20 mV high under the switched load and INT1's output
+       common mode 60 to 67 mV above it.
+     - medium
+     - VCM held within 10 mV and each output common mode within 20 mV
+       (not built yet).
+     - cm_offset_mv, printed by every mod_dc run.
+   * - R31
+     - The pending reason of ilosa_int1:spec:int1_settling blamed the tool
+       for behaviour that signoff documents.
+     - low
+     - A plain reason: the bench's other cells have no layout, and
+       int1_settling/schematic holds the figure.
+     - The pending list.
+   * - R32
+     - function_typical, met in the first build, stood pending because no
+       whole run completed.
+     - high
+     - Whole runs complete (R25).
+     - Row function_typical.
+   * - R33
+     - INT1's tracks ran the full cell width, and partner nets saw
+       different neighbours.
+     - high
+     - A compact, mirrored floorplan with short tracks and a shielded
+       clock bus (not built yet).
+     - int1_settling on the extracted INT1 (pending).
+   * - R34
+     - The INT1 array was not common-centroid.
+     - medium
+     - Both sides on one centroid (not built yet).
+     - The layout picture and the extracted couplings.
+   * - R35
+     - ota1's dummies sat in rings of their own, its loads were ABAB, its
+       track order not mirrored, and its gain row ran at tt alone.
+     - medium
+     - Dummies as end fingers, ABBA loads, a mirrored track order (not
+       built yet). The locked gain row names all four corners.
+     - ota1_dc_gain in signoff/ilosa_ota1.toml at every corner and seed.
+
+5. Findings of the review of the revised plan
+=============================================
+
+A last review read the revised plan and the fixes above by hand, and the
+table keeps what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 7 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The planned run time matched no profile, and forced points every
+       0.5 ns still stopped at fast_cold.
+     - high
+     - At most 800 MOS, trtol 20 with vntol 1e-4 and abstol 1e-9, and a
+       rescue from the saved state. Forced points did not pay in the
+       profiles and are used only in a rescue that stops twice.
+     - cpu_min of every CI run and the CI time in the README.
+   * - R37
+     - A stop is deterministic, and a rescue that changes the numerics
+       cannot meet a 0.1 mV period-end test.
+     - high
+     - A restart test at unchanged settings, and the rescued runs judged
+       on whole-run figures against a denser reference.
+     - tests/test_restart.py; the reference runs of make reference,
+       design notes section 6.5.
+   * - R38
+     - A class-A ota1 output would need about 2 mA, and the power left
+       was given out twice.
+     - high
+     - A DC-coupled class-AB control only, with the power left split
+       (not built yet).
+     - analog_power.
+   * - R39
+     - Moving the 0.3141 FS residual off CI would let a dead stage 2 pass
+       at the other corners.
+     - high
+     - The project row residual_every_corner holds it at all four
+       corners in CI.
+     - Row residual_every_corner in signoff/ilosa.toml.
+   * - R40
+     - One dropped Cx2 unit fails no row, and the noise row is stated on
+       the schematic.
+     - medium
+     - A project row native_error_pct from the model bench, and
+       input_noise held on both views (not built yet).
+     - The model bench's rows and a recorded schematic noise run.
