@@ -616,8 +616,21 @@ before the stop, with each node voltage given as .ic and without uic, so
 that ngspice solves the devices' internal nodes from them. A stretch that
 stops again before it gets 10 ns past its start is run again from the
 same state with forced time points through its clock edges every 0.5 ns,
-then 0.25 and 0.125 ns. KLU refuses .ic, so a restarted stretch runs on
-the sparse solver. Each run prints its restarts and where they fell.
+then 0.25 and 0.125 ns. Each run prints its restarts and where they fell.
+
+The first version ran a restarted stretch on the sparse solver, because
+KLU refused the .ic lines ("KLU mode cannot create a new element"), and
+the sparse solver took about 2.7 times KLU's CPU time a point. A bisection
+of the .ic lines of a restart deck (scratch script, 1334 nodes, 12 runs of
+a 2 ps transient) found the ten nodes that KLU refuses: the taps n1 to n4
+and n12 to n15 of the flash ladder and the two taps of ilosa_vcm's divider.
+Each is touched by rppd pins alone, and the kit's rppd, an r3_cmc device,
+stamps no diagonal element on its pins, which KLU would need in order to
+clamp the node. mod_dc now finds such nodes in the macro netlist
+(bare_nodes, tested on tests/cases/bare_nodes.spice), leaves them out of
+the .ic and keeps KLU for every stretch; the operating point of the
+restart sets them from their neighbours. Should KLU still refuse, the run
+goes on with the sparse solver and says so.
 
 The 40-period profiles of section 6.4 stopped as often as before with
 every faster setting tried, and each stop was passed by one restart from
@@ -638,6 +651,18 @@ trtol 20 differ by its integration error, so tests/test_restart.py holds
 the restart to 0.1 mV at the first build's settings, keeps the trtol 20
 case as a listed miss, and a rescued run is judged on its whole-run
 figures against a denser reference (section 6.5).
+
+With the restart on KLU (section 2.36) and this build's macro (extracted
+INT1 and ota1 merged, new detector), the check at the first build's
+settings reads 0.010 mV with the same decisions (signoff sim
+benches/restart.toml mod_restart --corner tt; 0.020 mV with the sparse
+restart). At trtol 20 x1 and x2 stay within 0.3 mV of the unbroken run,
+but a flash comparator that sat within that distance of its threshold
+decided one level lower in the third period, and stage 2 then took
+another path, 453 mV away on x4 by the eighth period, with six periods of
+other decisions (mod_restart_run). Stage 2 is a loop whose decisions
+near a threshold turn on any difference, so the trtol 20 case stays a
+listed miss.
 
 3. Departures from the architecture
 ===================================

@@ -73,8 +73,14 @@ CHECK_SPAN    = 8
 # the last period start before the stop. The restart alone changes the
 # numerics enough to pass most stops. A stretch that stops again before it
 # gets past its start is run again with forced time points through its
-# clock edges, each time twice as dense. KLU refuses .ic, so a restarted
-# stretch runs on the sparse solver.
+# clock edges, each time twice as dense.
+#
+# KLU fixes its matrix before the .ic lines are applied, and refuses an .ic
+# on a node that has no diagonal element. The kit's rppd (an r3_cmc device)
+# stamps none on its terminals, so a node that only rppd terminals touch
+# (a tap between two ladder resistors) is left out of the .ic; the
+# operating point of the restart sets it from its neighbours. Should KLU
+# still refuse, the stretch runs on the sparse solver.
 
 OPTIONS        = "reltol=1e-3 trtol=20 vntol=1e-4 abstol=1e-9"
 REFERENCE      = "reltol=1e-3"     # the first build's step settings
@@ -221,12 +227,13 @@ def chunks(items: list[str], size: int = 40):
 
 def deck(header: str, netlist: str, plan: Plan, stretch: Stretch, table: Path,
          raw: Path | None = None, nodes: list[str] = (), probe: bool = False,
-         keep_raw: bool = False) -> str:
+         keep_raw: bool = False, bare: frozenset = frozenset(), klu: bool = True) -> str:
     """One ngspice run over a stretch of the whole-modulator transient.
 
     The run writes the measured vectors to table. With nodes it also saves
     every circuit node, and writes them to raw when it stops early (or
-    always, with keep_raw).
+    always, with keep_raw). A stretch from a saved state leaves the bare
+    nodes out of its .ic, and runs on KLU unless klu is false.
     """
     t0, stop = stretch.start, stretch.stop
     duration = stop - t0
@@ -238,11 +245,12 @@ def deck(header: str, netlist: str, plan: Plan, stretch: Stretch, table: Path,
     options = plan.options
     initial = ""
     start = "uic"
-    if stretch.state is None:
+    if klu or stretch.state is None:
         options += " klu"
-    else:
+    if stretch.state is not None:
         start = ""
-        initial = "\n".join(f".ic {node}={volts:.12g}" for node, volts in stretch.state.items())
+        initial = "\n".join(f".ic {node}={volts:.12g}" for node, volts in stretch.state.items()
+                             if not (klu and node in bare))
     forced = ""
     times = [t - t0 for t in stretch.forced if t0 < t < stop]
     if times:
@@ -355,6 +363,97 @@ write names.raw
 
 
 # -----------------------------------------------------------------------------
+# Nodes without a diagonal element
+# -----------------------------------------------------------------------------
+
+BARE_CELLS = {"rppd"}              # kit cells that stamp no diagonal on their pins
+
+
+def spice_lines(path: Path, seen: set) -> list[str]:
+    """The lines of a netlist and its includes, continuations joined, lower case."""
+    path = path.resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    for raw in path.read_text().lower().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    joined = []
+    for line in lines:
+        if line.startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            joined += spice_lines(path.parent / name, seen)
+        else:
+            joined.append(line)
+    return joined
+
+
+def parse_cells(paths: list[Path]) -> dict:
+    """Each subcircuit: its ports, and its elements as (name, subcircuit or None, nodes)."""
+    cells, current, seen = {}, None, set()
+    for path in paths:
+        for line in spice_lines(path, seen):
+            words = line.split()
+            if words[0] == ".subckt":
+                ports = [w for w in words[2:] if "=" not in w]
+                current = cells.setdefault(words[1], {"ports": ports, "elements": []})
+            elif words[0] == ".ends":
+                current = None
+            elif current is None or words[0].startswith("."):
+                continue
+            elif words[0][0] == "x":
+                plain = [w for w in words[1:] if "=" not in w]
+                current["elements"].append((words[0], plain[-1], plain[:-1]))
+            elif words[0][0] in "rc":
+                current["elements"].append((words[0], None, words[1:3]))
+            elif words[0][0] == "m":
+                current["elements"].append((words[0], None, words[1:5]))
+            else:
+                raise measure.MeasureError(f"unread element '{words[0]}' in the macro netlist")
+    return cells
+
+
+def bare_nodes(cells: dict, top: str = "ilosa", prefix: str = "xdut") -> list[str]:
+    """Circuit nodes below the top instance that only pins of BARE_CELLS touch."""
+    inside = {}
+
+    def bare_inside(name: str) -> set:
+        """The nodes of a subcircuit that nothing inside it gives a diagonal."""
+        if name not in inside:
+            touched, given = set(cells[name]["ports"]), set()
+            for _, cell, nodes in cells[name]["elements"]:
+                for k, node in enumerate(nodes):
+                    touched.add(node)
+                    if cell in BARE_CELLS:
+                        continue
+                    if cell in cells and cells[cell]["ports"][k] in bare_inside(cell):
+                        continue
+                    given.add(node)
+            inside[name] = touched - given - {"0"}
+        return inside[name]
+
+    found = []
+
+    def walk(name: str, path: str):
+        ports = set(cells[name]["ports"])
+        found.extend(f"v({path}.{node})" for node in sorted(bare_inside(name) - ports))
+        for instance, cell, _ in cells[name]["elements"]:
+            if cell in cells:
+                walk(cell, f"{path}.{instance}")
+
+    if top not in cells:
+        raise measure.MeasureError(f"no subcircuit {top} in the macro netlist")
+    walk(top, prefix)
+    return found
+
+
+# -----------------------------------------------------------------------------
 # Raw files and node states
 # -----------------------------------------------------------------------------
 
@@ -406,6 +505,10 @@ def state_at(names: list[str], data: np.ndarray, local: float) -> dict:
 # Runs
 # -----------------------------------------------------------------------------
 
+class KluRefused(measure.MeasureError):
+    """KLU refused an .ic line."""
+
+
 class Result(NamedTuple):
     end:        float             # last time reached, local
     completed:  bool
@@ -430,6 +533,8 @@ def run_ngspice(text: str, path: Path, table: Path, duration: float) -> Result:
     # a stopped transient ends ngspice with exit code 1 and an error line
     stopped = "timestep too small" in lower and "simulation(s) aborted" in lower
     failed = not stopped and (result.returncode != 0 or "fatal" in lower or "error" in lower)
+    if "klu mode cannot create a new element" in lower:
+        raise KluRefused(f"KLU refused an .ic line in {path.name}")
     if failed or not table.is_file():
         print(result.stdout[-3000:] + result.stderr[-3000:], file=sys.stderr)
         raise measure.MeasureError(f"ngspice failed ({result.returncode}) in {path.name}")
@@ -477,6 +582,8 @@ def transient(header: str, netlist: str, plan: Plan, workdir: Path, probe: bool 
               forced: tuple = ()) -> Transient:
     """The whole transient, restarted from the saved state after each stop."""
     nodes = list_nodes(header, netlist, workdir)
+    bare = frozenset(bare_nodes(parse_cells([Path(netlist), MACRO])))
+    klu = True
     stop = plan.periods * CLOCK_PERIOD
     stretch = Stretch(0.0, stop, None, forced)
     pieces, restarts = [], []
@@ -486,8 +593,13 @@ def transient(header: str, netlist: str, plan: Plan, workdir: Path, probe: bool 
         name = f"stretch{len(restarts)}"
         table, raw = workdir / f"{name}.txt", workdir / f"{name}.raw"
         raw.unlink(missing_ok=True)
-        text = deck(header, netlist, plan, stretch, table, raw, nodes, probe)
-        result = run_ngspice(text, workdir / f"{name}.sp", table, stretch.stop - stretch.start)
+        text = deck(header, netlist, plan, stretch, table, raw, nodes, probe, bare=bare, klu=klu)
+        try:
+            result = run_ngspice(text, workdir / f"{name}.sp", table, stretch.stop - stretch.start)
+        except KluRefused:
+            print(f"{name}: KLU refused the saved state, the sparse solver takes the run")
+            klu = False
+            continue
         totals += (result.accepted, result.rejected, result.iterations)
         rows = np.loadtxt(table, ndmin=2)
         rows[:, 0] += stretch.start
@@ -665,6 +777,7 @@ def compare_restart(unbroken: np.ndarray, restarted: np.ndarray, vddd: float,
 def restart_check(header: str, netlist: str, plan: Plan, workdir: Path) -> dict:
     """Eight periods run unbroken and again from the saved state at their start."""
     nodes = list_nodes(header, netlist, workdir)
+    bare = frozenset(bare_nodes(parse_cells([Path(netlist), MACRO])))
     begin, end = CHECK_FROM * CLOCK_PERIOD, (CHECK_FROM + CHECK_SPAN) * CLOCK_PERIOD
     table, raw = workdir / "unbroken.txt", workdir / "unbroken.raw"
     text = deck(header, netlist, plan, Stretch(0.0, end), table, raw, nodes, keep_raw=True)
@@ -676,7 +789,7 @@ def restart_check(header: str, netlist: str, plan: Plan, workdir: Path) -> dict:
     raw.unlink()
 
     table = workdir / "restarted.txt"
-    text = deck(header, netlist, plan, Stretch(begin, end, state), table)
+    text = deck(header, netlist, plan, Stretch(begin, end, state), table, bare=bare)
     if not run_ngspice(text, workdir / "restarted.sp", table, end - begin).completed:
         raise measure.MeasureError("the restarted run stopped")
     restarted = np.loadtxt(table, ndmin=2)
@@ -700,6 +813,8 @@ def main(argv=None) -> int:
                         help="run at the first build's step settings")
     parser.add_argument("--forced", type=float, default=0.0, metavar="NS",
                         help="forced time points every NS ns through every clock edge")
+    parser.add_argument("--options", default="", metavar="TEXT",
+                        help="ngspice options in place of the run's, for profiles")
     arguments = parser.parse_args(argv)
 
     header = environment("SIGNOFF_HEADER")
@@ -711,6 +826,8 @@ def main(argv=None) -> int:
     began = time.process_time()
 
     options = REFERENCE if arguments.reference else OPTIONS
+    if arguments.options:
+        options = arguments.options
     if arguments.restart_check:
         release = (CHECK_RESET + 0.25) * CLOCK_PERIOD
         plan = Plan(vin_fs, vdd, vddd, CHECK_FROM + CHECK_SPAN, release=release, options=options)

@@ -2,6 +2,7 @@
 # test_mod_dc.py  mod_dc figures from a known simulator table
 # =============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ sys.path.insert(0, str(REPO / "tests"))
 
 import measure  # noqa: E402
 import mod_dc  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 from test_measure import IDEAL, IDEAL_INPUT, VDDD, clock_table  # noqa: E402
 
 VDD        = 3.3
@@ -298,10 +301,41 @@ def test_restart_writes_every_node_as_initial_condition(tmp_path):
                              {"v(xdut.b)": 1.25, "v(vcm)": 1.65}, (13 * mod_dc.CLOCK_PERIOD + 1e-9,))
     text = mod_dc.deck("h.spice", "n.spice", plan, stretch, tmp_path / "t.txt")
     assert ".ic v(xdut.b)=1.25" in text and ".ic v(vcm)=1.65" in text
-    assert " uic" not in text and " klu" not in text
+    assert " uic" not in text and " klu" in text
     assert "vforce force 0 pwl(0 0 1.5725e-07 0)" in text
     first = mod_dc.deck("h.spice", "n.spice", plan, mod_dc.Stretch(0.0, 1e-6), tmp_path / "t.txt")
     assert " uic" in first and " klu" in first and ".ic" not in first
+
+
+def test_restart_on_klu_leaves_the_bare_nodes_out():
+    plan = mod_dc.Plan(0.3141, VDD, VDDD, 40)
+    stretch = mod_dc.Stretch(12 * mod_dc.CLOCK_PERIOD, 40 * mod_dc.CLOCK_PERIOD,
+                             {"v(xdut.b)": 1.25, "v(xdut.tap)": 1.5})
+    bare = frozenset({"v(xdut.tap)"})
+    text = mod_dc.deck("h.spice", "n.spice", plan, stretch, Path("t.txt"), bare=bare)
+    assert ".ic v(xdut.b)=1.25" in text and "xdut.tap" not in text and " klu" in text
+    sparse = mod_dc.deck("h.spice", "n.spice", plan, stretch, Path("t.txt"), bare=bare, klu=False)
+    assert ".ic v(xdut.tap)=1.5" in sparse and " klu" not in sparse
+
+
+def test_bare_nodes_are_those_only_rppd_pins_touch():
+    # tests/cases/bare_nodes.spice: a ladder of rppd with one tap loaded by
+    # a capacitor, a tap that a child passes to rppd alone, and a tap that a
+    # child passes to a MOS gate
+    cells = mod_dc.parse_cells([CASES / "bare_nodes.spice"])
+    found = mod_dc.bare_nodes(cells, top="top", prefix="xdut")
+    assert sorted(found) == ["v(xdut.a)", "v(xdut.d)", "v(xdut.xs1.m)"]
+    assert "v(xdut.b)" not in found and "v(xdut.c)" not in found
+
+
+def test_bare_nodes_fail_on_a_missing_top_or_an_unread_element(tmp_path):
+    cells = mod_dc.parse_cells([CASES / "bare_nodes.spice"])
+    with pytest.raises(measure.MeasureError):
+        mod_dc.bare_nodes(cells, top="nothing")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt top a b\nq1 a b 0 npn\n.ends\n")
+    with pytest.raises(measure.MeasureError):
+        mod_dc.parse_cells([garbled])
 
 
 def test_stretches_join_where_the_next_one_starts():
@@ -341,3 +375,28 @@ def test_restart_comparison_reads_the_difference(ideal_record, offset):
     flipped = mod_dc.compare_restart(reference, restart_rows(ideal_record[:30], 0.0, 20 * period),
                                      VDDD, begin, end)
     assert flipped["restart_decision_errors"] == 4
+
+
+def fake_ngspice(tmp_path, monkeypatch, log: str, code: int):
+    """An ngspice on PATH that prints log and exits with code."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "log.txt").write_text(log)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat {folder / 'log.txt'}\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_a_refused_ic_is_told_from_other_failures(tmp_path, monkeypatch):
+    refused = ("Error: The needed element doesn't exist in the matrix, but KLU mode cannot "
+               "create a new element.\nPlease specify an existing element for .ic\n")
+    fake_ngspice(tmp_path, monkeypatch, refused, 1)
+    with pytest.raises(mod_dc.KluRefused):
+        mod_dc.run_ngspice("* deck\n", tmp_path / "a.sp", tmp_path / "a.txt", 1e-6)
+    other = tmp_path / "other"
+    other.mkdir()
+    fake_ngspice(other, monkeypatch, "Error: unknown subckt\n", 1)
+    with pytest.raises(measure.MeasureError) as caught:
+        mod_dc.run_ngspice("* deck\n", tmp_path / "b.sp", tmp_path / "b.txt", 1e-6)
+    assert not isinstance(caught.value, mod_dc.KluRefused)

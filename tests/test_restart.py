@@ -49,8 +49,10 @@ def test_restart_follows_the_unbroken_run(restart_figures):
 
 
 # Listed miss: with trtol 20 two runs that take different steps differ by
-# about 0.2 mV on x4, the integration error of that tolerance, so a rescued
-# run is judged on its whole-run figures against a denser reference.
+# 0.1 to 0.3 mV on x1 to x4, the integration error of that tolerance, and a
+# flash decision that falls within it of its threshold sends stage 2 on
+# another path (design notes section 2.37). A rescued run is therefore
+# judged on its whole-run figures against a denser reference.
 @pytest.mark.xfail(reason="trtol 20 integration error exceeds 0.1 mV", strict=False)
 def test_restart_at_run_settings_follows_the_unbroken_run(restart_figures):
     values = restart_figures["mod_restart_run"]
