@@ -395,15 +395,21 @@ def spice_lines(path: Path, seen: set) -> list[str]:
 
 
 def parse_cells(paths: list[Path]) -> dict:
-    """Each subcircuit: its ports, and its elements as (name, subcircuit or None, nodes)."""
-    cells, current, seen = {}, None, set()
+    """Each subcircuit: its ports, and its elements as (name, subcircuit or None, nodes).
+
+    signoff writes a cell once for each cell that uses it; a second
+    definition must be the same as the first.
+    """
+    cells, current, name, seen = {}, None, None, set()
     for path in paths:
         for line in spice_lines(path, seen):
             words = line.split()
             if words[0] == ".subckt":
-                ports = [w for w in words[2:] if "=" not in w]
-                current = cells.setdefault(words[1], {"ports": ports, "elements": []})
+                name = words[1]
+                current = {"ports": [w for w in words[2:] if "=" not in w], "elements": []}
             elif words[0] == ".ends":
+                if current is not None and cells.setdefault(name, current) != current:
+                    raise measure.MeasureError(f"two different definitions of {name}")
                 current = None
             elif current is None or words[0].startswith("."):
                 continue

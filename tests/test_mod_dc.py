@@ -332,6 +332,13 @@ def test_bare_nodes_fail_on_a_missing_top_or_an_unread_element(tmp_path):
     cells = mod_dc.parse_cells([CASES / "bare_nodes.spice"])
     with pytest.raises(measure.MeasureError):
         mod_dc.bare_nodes(cells, top="nothing")
+    twice = tmp_path / "twice.spice"
+    text = (CASES / "bare_nodes.spice").read_text()
+    twice.write_text(text + text)
+    assert mod_dc.parse_cells([twice]) == cells
+    twice.write_text(text + text.replace("cb b 0 1f", "cb a 0 1f"))
+    with pytest.raises(measure.MeasureError):
+        mod_dc.parse_cells([twice])
     garbled = tmp_path / "garbled.spice"
     garbled.write_text(".subckt top a b\nq1 a b 0 npn\n.ends\n")
     with pytest.raises(measure.MeasureError):
