@@ -45,18 +45,20 @@ build/rtl/ilosa_ncf.vvp: $(RTL)
 # -----------------------------------------------------------------------------
 
 # Every configuration is run and the target fails if any verdict or test
-# does. The tests and INT1 run beside the macro, whose whole-modulator runs
-# set the time, and their reports follow the macro's.
+# does. The macro's twelve whole-modulator runs set the time, so the macro
+# starts first, with twelve runs at once on the eight cores in place of two
+# waves of eight; the tests, ota1 and INT1 run beside it, and the macro's
+# report follows theirs.
 test: all
 	status=0; \
+	signoff run -j 12 signoff/ilosa.toml > build/ilosa.log 2>&1 & macro=$$!; \
 	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	signoff run signoff/ilosa_ota1.toml || status=1; \
-	signoff run signoff/ilosa_int1.toml > build/ilosa_int1.log 2>&1 & int1=$$!; \
-	signoff run signoff/ilosa.toml || status=1; \
-	wait $$int1 || status=1; \
-	cat build/ilosa_int1.log; \
+	signoff run signoff/ilosa_int1.toml || status=1; \
 	wait $$tests || status=1; \
 	cat build/pytest.log; \
+	wait $$macro || status=1; \
+	cat build/ilosa.log; \
 	exit $$status
 
 # Each block's shortest bench at the two corner crossings, outside CI.

@@ -563,18 +563,20 @@ in period 79, and the ideal loop with the drawn counts fires that rule 2
 to 8 times in 4096 periods at each of the ten tones of
 tests/cases/ovld_tones.txt.
 
-The detector now looks at x4 itself. Two ilosa_cmp1 comparators in stage
-2 compare x4p and x4n with VREFP, so each input pair trips at zero when
-x4 passes +1 V or −1 V with its common mode at VCM. They strobe with the
+The detector now looks at x4 itself. Two comparators in stage 2 compare
+x4 with +1 V and −1 V. The first form, ilosa_cmp1 comparing x4p and x4n
+each with VREFP, fired in normal operation on transistors (section 2.38);
+the comparators are now ilosa_cmpov, differential as the flash. They strobe with the
 flash, and their SR latches hold a decision for one period. ilosa_ovld is
 now an hv NOR3 and inverter that combines the two decisions with the
 global reset into RST2 and RST2B. In the ideal loop |x4| stays within
 0.56 V at every tone at −6 and −1 dBFS (tests/test_ovld.py counts no
 reset), and a burst of 1.25 FS trips it. The detector and its combiner
-take 54 hv MOS in place of 154 MOS with the old level shifter. A scratch
-bench of the detector alone with the real strobe put the threshold at
-0.995 to 1.000 V at the four corners, with the reset released one period
-later.
+took 54 hv MOS in place of 154 MOS with the old level shifter. A scratch
+bench of the single-ended detector alone, x4 driven from ideal sources,
+put the threshold at 0.995 to 1.000 V at the four corners, with the reset
+released one period later; that bench could not show the flash's kick on
+x4 (section 2.38).
 
 2.35 One device a finger in the extracted INT1
 ----------------------------------------------
@@ -589,7 +591,8 @@ terminal) and drops the shorted dummies, as LVS compares them. signoff
 takes that netlist through the extracted key of each drawn cell, and
 passes its lvs and pex there (signoff run signoff/ilosa_int1.toml --only
 drawn). INT1 comes to 43 MOS, ota1 to 17 from 186, every one of the 621
-parasitic capacitors is kept, and the macro as simulated has 794 MOS.
+parasitic capacitors is kept, and the macro as simulated had 794 MOS
+(798 with the differential detector of section 2.38).
 
 ota1_ac at tt reads 84.329 dB, 78.59° and 87.94° merged against
 84.330 dB, 78.67° and 87.95° finger by finger (signoff sim, nominal). The
@@ -664,6 +667,31 @@ other decisions (mod_restart_run). Stage 2 is a loop whose decisions
 near a threshold turn on any difference, so the trtol 20 case stays a
 listed miss.
 
+2.38 The overload detector fired in normal operation on transistors
+--------------------------------------------------------------------
+
+The whole tt run at 0.3141 FS of the single-ended detector of section 2.34
+(signoff sim signoff/ilosa.toml mod_dc, INT1 and ota1 extracted) gave a
+residual of 1.158% FS against 0.02%, and its integrator outputs showed
+stage 2 reset every five to seven periods: x3 and x4 went to zero in φ1
+after periods whose |x4| at the period end was only 0.34 to 0.56 V. A
+48-period scratch run of the same deck that also wrote the strobe, the
+detector outputs and x4p and x4n showed the cause. As the strobe rises,
+x4p and x4n both jump by about 0.33 V for about 1 ns (in period 26 from
+1.86 to 2.19 V and from 1.32 to 1.64 V), the kick of the seven flash
+comparators on x4, and over_p latched high with x4 at +0.55 V. The flash
+compares x4 differentially and does not see a common-mode kick, but each
+detector comparator took one side of x4 against VREFP, so the kick moved
+its threshold from 1 V down to about 0.4 V differential. The scratch bench
+of section 2.34 drove x4 from ideal sources and could not show it.
+
+Each detector comparator is now differential as the flash: ilosa_cmpov
+compares x4p − x4n with VREFP − VREFN (+1 V) and, with its inputs
+swapped, −x4 with +1 V. It is ilosa_cmp2's front end and latch without
+the four kickback dummies (25 MOS in place of 29), which keeps the macro
+within 800 MOS (798); x4p and x4n each drive one INP and one INN gate of
+the pair, so the detector's own kick is common mode as well.
+
 3. Departures from the architecture
 ===================================
 
@@ -679,8 +707,9 @@ architecture. The departures below remain.
   from the schematic, not a measured figure; the macro's analog power is
   measured by mod_dc.
 - ilosa_vcmstart (section 2.16) is a block that the architecture does
-  not list. The overload detector of section 2.34 is two ilosa_cmp1
-  comparators in stage 2 with ilosa_ovld as their hv reset combiner. The
+  not list. The overload detector of section 2.34 is two ilosa_cmpov
+  comparators in stage 2 (the flash comparator without its kickback
+  dummies, section 2.38) with ilosa_ovld as their hv reset combiner. The
   phase path lost three complement drivers (P1B, P2DB and STBB, which
   drove no switch).
 - INT3's Cy1 is not on x2 in φ1, since its plate sits at VCM then, so the
@@ -1004,6 +1033,34 @@ period lost, the load of the deck and the sparse solver from then on
 (the factor time per iteration is about three times that of KLU). mod_dc
 runs gear at reltol 1e-3, trtol 20, vntol 1e-4 and abstol 1e-9, with the
 2 ns step limit and the four-piece clock edges.
+
+The same comparison on this build's macro (794 MOS, INT1 and ota1 from
+the merged extraction, the new detector) ran the first 40 periods of the
+restart check at tt and 0.3141 FS with mod_dc's --options (scratch
+configuration holding four such benches, signoff sim, four runs at once):
+
+=================================================  =======  ========  ======  ==========
+Setting                                            CPU s    Points a  Newton  Stopped at
+                                                            period    a point
+=================================================  =======  ========  ======  ==========
+trtol 20, vntol 1e-4, abstol 1e-9 (mod_dc)         389      238       4.72    completed
+the same with itl4 30                              392      238       4.72    completed
+trtol 50, vntol 1e-4, abstol 1e-9                  208      172       5.42    4.07 µs
+trtol 100, vntol 1e-4, abstol 1e-9                 123      147       6.11    2.35 µs
+=================================================  =======  ========  ======  ==========
+
+The run with itl4 30 took the very same points, so no step was cut by a
+failed Newton solve: the steps are set by the truncation error. trtol 50
+and 100 took 933 and 893 iterations a period up to their stops, against
+1125 over the 40 periods at trtol 20, and both stopped on VREFP, the
+trtol 100 run already in the reset. The time points of the trtol 20 run after period
+30 fall as follows: about 100 in the 12 ns after the rising CLK edge,
+about 90 in the 16 ns after the falling one, where the phases, the
+switches and the latches move, and one every 2 ns (the step limit)
+elsewhere. The edges thus take three quarters of the points, and fewer
+of them needs fewer switching events, which is a change of the circuit.
+An iteration took 8.6 ms with four runs at once against 7.2 ms with
+three, so the CPU time of a run depends on the machine's load.
 
 7. Crossings
 ============

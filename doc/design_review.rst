@@ -294,8 +294,11 @@ covers it.
        0, 7 alternations of a busy stage 2 tripped it (a reset in period
        79 of the tt run at 0.3141 FS).
      - high
-     - Two ilosa_cmp1 comparators on x4 against VREFP, each holding a
-       one-period reset of INT3 and INT4 (design notes section 2.34).
+     - Two comparators on x4 against +1 V and −1 V, each holding a
+       one-period reset of INT3 and INT4 (design notes section 2.34); first
+       single-ended against VREFP, which the flash's common-mode kick at the
+       strobe tripped at |x4| near 0.4 V, now differential as the flash
+       (ilosa_cmpov, section 2.38).
      - tests/test_ovld.py (no reset over tones from 1 to 190 kHz at −6
        and −1 dBFS in the ideal loop with the detector as built);
        mod_overload at slow_cold, outside CI. The model carries the
@@ -305,8 +308,8 @@ covers it.
        came from one device a finger in the extracted INT1.
      - high
      - INT1 and ota1 through the project's merged extraction, the new
-       detector (794 MOS in all), trtol 20 and a rescue from the saved
-       node voltages (design notes sections 2.35 and 2.36).
+       detector (798 MOS in all), trtol 20 and a rescue from the saved
+       node voltages on KLU (design notes sections 2.35 and 2.36).
      - Every CI run of mod_dc completes and prints restarts, cpu_min,
        points_per_period and newton_per_point; rows function_typical,
        dc_tracking and analog_power.

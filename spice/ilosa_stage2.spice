@@ -35,10 +35,11 @@ xcmp4 VDDA VSS x4p x4n n9  n7  STB Q4 QB4 ilosa_cmp2
 xcmp5 VDDA VSS x4p x4n n10 n6  STB Q5 QB5 ilosa_cmp2
 xcmp6 VDDA VSS x4p x4n n11 n5  STB Q6 QB6 ilosa_cmp2
 
-* overload comparators, each side of x4 against VREFP
-* With the common mode of x4 at VCM, x4p above VREFP means x4 above +1 V and
-* x4n above VREFP means x4 below -1 V, so each input pair trips at zero.
-xover_p VDDA VSS x4p VREFP STB OVER_P over_pb ilosa_cmp1
-xover_n VDDA VSS x4n VREFP STB OVER_N over_nb ilosa_cmp1
+* overload comparators, x4 against +1 V and -1 V (VREFP - VREFN)
+* Differential, as the flash: at the strobe the flash kicks x4p and x4n up
+* together by about 0.3 V, which tripped single-ended comparators of x4p
+* and x4n against VREFP at |x4| near 0.4 V (design notes section 2.38).
+xover_p VDDA VSS x4p x4n VREFP VREFN STB OVER_P over_pb ilosa_cmpov
+xover_n VDDA VSS x4n x4p VREFP VREFN STB OVER_N over_nb ilosa_cmpov
 
 .ends
