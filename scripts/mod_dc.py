@@ -652,23 +652,28 @@ def transient(header: str, netlist: str, plan: Plan, workdir: Path, probe: bool 
     return Transient(join(pieces), restarts, *totals)
 
 
+# A stretch that stopped can hold a point a few zeptoseconds before the
+# start of the next one, which the written table could not tell apart.
+JOIN_GAP = 1e-15
+
+
 def join(pieces: list[np.ndarray]) -> np.ndarray:
-    """One table from the stretches, each cut where the next one starts."""
+    """One table from the stretches, each cut JOIN_GAP before the next one starts."""
     kept = []
     for k, rows in enumerate(pieces):
         if k + 1 < len(pieces):
             if pieces[k + 1][0, 0] <= rows[0, 0]:
                 raise measure.MeasureError("a stretch starts before the one it follows")
-            rows = rows[rows[:, 0] < pieces[k + 1][0, 0]]
+            rows = rows[rows[:, 0] < pieces[k + 1][0, 0] - JOIN_GAP]
         kept.append(rows)
     table = np.vstack(kept)
-    if not np.all(np.diff(table[:, 0]) > 0):
+    if not np.all(np.diff(table[:, 0]) > JOIN_GAP):
         raise measure.MeasureError("stretches overlap or run backwards")
     return table
 
 
 def write_table(path: Path, rows: np.ndarray) -> None:
-    np.savetxt(path, rows, fmt="%.12e")
+    np.savetxt(path, rows, fmt="%.15e")
 
 
 # -----------------------------------------------------------------------------

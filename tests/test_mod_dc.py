@@ -357,6 +357,20 @@ def test_stretches_join_where_the_next_one_starts():
         mod_dc.join([first, first])
 
 
+def test_a_point_just_before_the_next_stretch_is_dropped(tmp_path):
+    # the CI runs of commit 44f09df: the stretch that stopped held a point
+    # 2e-21 s before the start of the next, and the table written with 12
+    # digits had two equal times
+    start = 105 * mod_dc.CLOCK_PERIOD
+    first = np.array([[start - 2e-9, 1.0], [start - 2e-21, 1.0]])
+    second = np.array([[start, 2.0], [start + 1e-9, 2.0]])
+    joined = mod_dc.join([first, second])
+    assert len(joined) == 3 and joined[1, 1] == 2.0
+    path = tmp_path / "table.txt"
+    mod_dc.write_table(path, joined)
+    assert np.all(np.diff(np.loadtxt(path)[:, 0]) > 0)
+
+
 def restart_rows(bits, offset=0.0, flip_at=None):
     table = clock_table(bits, bits, samples_per_period=64)
     if flip_at is not None:
