@@ -566,10 +566,11 @@ tests/cases/ovld_tones.txt.
 The detector now looks at x4 itself. Two comparators in stage 2 compare
 x4 with +1 V and −1 V. The first form, ilosa_cmp1 comparing x4p and x4n
 each with VREFP, fired in normal operation on transistors (section 2.38);
-the comparators are now ilosa_cmpov, differential as the flash. They strobe with the
+the comparators are now ilosa_cmpov, differential as the flash, and
+the detector with its combiner takes 58 hv MOS. They strobe with the
 flash, and their SR latches hold a decision for one period. ilosa_ovld is
 now an hv NOR3 and inverter that combines the two decisions with the
-global reset into RST2 and RST2B. In the ideal loop |x4| stays within
+global reset into RST2 and RST2B. In the ideal loop x4 stays within ±
 0.56 V at every tone at −6 and −1 dBFS (tests/test_ovld.py counts no
 reset), and a burst of 1.25 FS trips it. The detector and its combiner
 took 54 hv MOS in place of 154 MOS with the old level shifter. A scratch
@@ -674,7 +675,7 @@ The whole tt run at 0.3141 FS of the single-ended detector of section 2.34
 (signoff sim signoff/ilosa.toml mod_dc, INT1 and ota1 extracted) gave a
 residual of 1.158% FS against 0.02%, and its integrator outputs showed
 stage 2 reset every five to seven periods: x3 and x4 went to zero in φ1
-after periods whose |x4| at the period end was only 0.34 to 0.56 V. A
+after periods that ended with x4 at only ±0.34 to ±0.56 V. A
 48-period scratch run of the same deck that also wrote the strobe, the
 detector outputs and x4p and x4n showed the cause. As the strobe rises,
 x4p and x4n both jump by about 0.33 V for about 1 ns (in period 26 from
@@ -691,6 +692,58 @@ swapped, −x4 with +1 V. It is ilosa_cmp2's front end and latch without
 the four kickback dummies (25 MOS in place of 29), which keeps the macro
 within 800 MOS (798); x4p and x4n each drive one INP and one INN gate of
 the pair, so the detector's own kick is common mode as well.
+
+2.39 Two times that the written table could not tell apart
+-----------------------------------------------------------
+
+In the clean-clone CI run of commit 44f09df, five of the twelve mod_dc
+runs completed their transient and then failed with 'time axis is not
+strictly increasing'. Each had restarted, and the stretch that stopped
+held a last point a few zeptoseconds before the period start where the
+next stretch began. mod_dc kept it, as it lay before that start, and
+wrote the joined table with 12 digits, so the two times came out equal
+and the table it read back was refused. mod_dc now drops every point
+within 1 fs of the next stretch's start and writes 15 digits
+(tests/test_mod_dc.py holds the case). The figures of those five runs in
+section 6.5 were measured after the CI run, from its stretch tables,
+with the fixed join.
+
+2.40 The stage-1 error is not cancelled at three corners
+---------------------------------------------------------
+
+The twelve runs of that CI run are the first whole runs of the macro at
+±0.5 FS and off tt. The in-band residual, 0.02% FS at most, is met at
+slow_cold at 0.3141 and +0.5 FS (0.0026% and 0.0012%) and at fast_cold
+−0.5 FS (0.0017%), and is 0.88% to 2.8% everywhere else (section 6.5).
+None of those runs came near the detector's 1 V (largest integrator
+output 0.53 to 0.69 V) or shows x3 and x4 at zero through φ1, and
+one flash code in the twelve runs holds a bubble, at fast_cold and
+0.3141 FS (scratch script on the runs' tables). The sinc5 output taken every eight periods (scratch script on the runs'
+NCF outputs) is flat for long stretches, at the input plus a steady
+offset (+0.002 FS at tt, +0.005 FS at fast_cold, none at slow_cold), and
+then wanders by up to 0.07 FS over 50 to 100 periods before it returns:
+in-band stage-1 quantization error that the NCF does not cancel. A
+mismatch of that size, about a tenth between the analog stage-2 path and
+the NCF's H2, is far beyond the ±2% of the trim code, and the first
+build met function_typical at tt with the same NCF. Its cause is not
+found yet. The candidates that this build changed and the next issue
+touches are INT1's settling (0.87% left at slow_hot on the extraction),
+the output common modes (cm_offset_mv 45 to 91 mV in these runs) and the
+benches' stand-ins; the model bench of the issue after that compares the
+stage-2 gain with the NCF directly. function_typical, dc_tracking at
++0.5 FS (1.30% at tt, 1.54% at fast_cold) and residual_every_corner stay
+pending with these figures.
+
+2.41 The ota1 fault after the merged extraction
+------------------------------------------------
+
+The planted fault ota1_cc_tenth shrinks ota1's Miller capacitors in the
+schematic and the layout alike. Once the macro took ota1 from its merged
+extraction (section 2.35), the fault's build (make netlists layout) no
+longer remade that netlist, and signoff refused the stale extraction
+against the patched schematic, so the CI run of commit 44f09df failed
+the faults check. The fault now builds with make netlists layout
+extracted.
 
 3. Departures from the architecture
 ===================================
@@ -1007,22 +1060,22 @@ schematic, 894 MOS, on a machine shared with two to six other runs). All
 use gear at reltol 1e-3 with a 2 ns step limit unless the row says
 otherwise.
 
-=================================================  =======  ========  ======  ========
-Setting                                            CPU s    Points a  Newton  Restarts
+=================================================  =======  ========  =======  ==========
+Setting                                            CPU s    Points a  Newton   Restarts
                                                             period    a point
-=================================================  =======  ========  ======  ========
-first build's settings (trtol 7), KLU              333      368       4.85    0
-trtol 20                                           282      235       5.24    1
-trtol 50                                           220      248       4.86    2
-trtol 20, vntol 1e-4, abstol 1e-9                  245      229       4.88    0
-the same with a 5 ns step limit                    278      201       5.61    1
-the same with a 10 ns step limit                   300      188       5.66    1
-the same with maxord 3                             251      229       4.88    0
-the same with two-piece clock edges                307      225       5.18    2
-reltol 2e-3, trtol 20, vntol 1e-4, abstol 1e-9     304      192       5.66    3
-trapezoidal, trtol 7                               245      246       4.92    0
-trapezoidal, trtol 20                              stopped three times in 24 periods
-=================================================  =======  ========  ======  ========
+=================================================  =======  ========  =======  ==========
+first build's settings (trtol 7), KLU              333      368       4.85     0
+trtol 20                                           282      235       5.24     1
+trtol 50                                           220      248       4.86     2
+trtol 20, vntol 1e-4, abstol 1e-9                  245      229       4.88     0
+the same with a 5 ns step limit                    278      201       5.61     1
+the same with a 10 ns step limit                   300      188       5.66     1
+the same with maxord 3                             251      229       4.88     0
+the same with two-piece clock edges                307      225       5.18     2
+reltol 2e-3, trtol 20, vntol 1e-4, abstol 1e-9     304      192       5.66     3
+trapezoidal, trtol 7                               245      246       4.92     0
+trapezoidal, trtol 20                              —        —         —        3 stops in 24 periods
+=================================================  =======  ========  =======  ==========
 
 The restarts of the trtol 50 row ran with forced points every 0.25 ns
 for two periods, an earlier form of the rescue. Every setting comes to
@@ -1039,15 +1092,15 @@ the merged extraction, the new detector) ran the first 40 periods of the
 restart check at tt and 0.3141 FS with mod_dc's --options (scratch
 configuration holding four such benches, signoff sim, four runs at once):
 
-=================================================  =======  ========  ======  ==========
-Setting                                            CPU s    Points a  Newton  Stopped at
+=================================================  =======  ========  =======  ==========
+Setting                                            CPU s    Points a  Newton   Stopped at
                                                             period    a point
-=================================================  =======  ========  ======  ==========
-trtol 20, vntol 1e-4, abstol 1e-9 (mod_dc)         389      238       4.72    completed
-the same with itl4 30                              392      238       4.72    completed
-trtol 50, vntol 1e-4, abstol 1e-9                  208      172       5.42    4.07 µs
-trtol 100, vntol 1e-4, abstol 1e-9                 123      147       6.11    2.35 µs
-=================================================  =======  ========  ======  ==========
+=================================================  =======  ========  =======  ==========
+trtol 20, vntol 1e-4, abstol 1e-9 (mod_dc)         389      238       4.72     completed
+the same with itl4 30                              392      238       4.72     completed
+trtol 50, vntol 1e-4, abstol 1e-9                  208      172       5.42     4.07 µs
+trtol 100, vntol 1e-4, abstol 1e-9                 123      147       6.11     2.35 µs
+=================================================  =======  ========  =======  ==========
 
 The run with itl4 30 took the very same points, so no step was cut by a
 failed Newton solve: the steps are set by the truncation error. trtol 50
@@ -1061,6 +1114,100 @@ elsewhere. The edges thus take three quarters of the points, and fewer
 of them needs fewer switching events, which is a change of the circuit.
 An iteration took 8.6 ms with four runs at once against 7.2 ms with
 three, so the CPU time of a run depends on the machine's load.
+
+6.5 Runs of the third build
+---------------------------
+
+The first whole runs of this build, with the single-ended detector of
+section 2.34, were `signoff sim` runs of the mod_dc, mod_reference and
+mod_overload benches on commit 47fbddd (INT1 and ota1 extracted, the rest
+from the schematics, 794 MOS), five at once on the machine. Each restart
+is listed with the period where it resumed.
+
+==========================  =========================================================
+Run                         Result
+==========================  =========================================================
+mod_dc tt 0.3141 FS         completed after 3 restarts (periods 63, 121 and 129), 48.1
+                            CPU minutes, 254 points a period, 4.91 Newton iterations
+                            a point; residual 1.158% FS, mean error 0.059% FS,
+                            8.70 mW
+mod_dc fast_cold +0.5 FS    completed after 2 restarts (periods 108 and 216), 46.3
+                            CPU minutes, 258 points a period, 4.62 iterations a
+                            point; residual 0.209% FS, mean error 0.497% FS, 9.60 mW
+mod_overload slow_cold      completed after 2 restarts (periods 97 and 134), 25.0
+                            CPU minutes for 144 periods; stage 2 recovered 20 periods
+                            after the input returned to 0.5 FS, integrator peaks
+                            3.00 V during the overload and 0.46 V before and after
+mod_reference, two runs     stopped by hand after 56 (tt) and 50 minutes, when the
+                            detector fault of section 2.38 showed
+==========================  =========================================================
+
+The tt run stopped at 10.006 µs, the same instant as the run of the
+profile build, and each stop was passed by one restart at the same
+settings, on KLU. The residuals of both runs came from the detector
+firing in normal operation (section 2.38): x3 and x4 sat at zero through
+φ1 in 47 of the 255 periods after the reset release at tt and in 34 at
+fast_cold (scratch script on the runs' tables), throughout the record and
+not at the restarts.
+
+With the differential detector (section 2.38), the clean-clone `.ci/run`
+of commit 44f09df ran the twelve mod_dc runs of signoff/ilosa.toml twelve
+at once on the eight cores (signoff run -j 12), INT1 and ota1 extracted,
+the rest from the schematics, 798 MOS. Every transient completed. The
+five runs marked * failed on the join of section 2.39 after their
+transient, and their figures were measured afterwards from the run's
+stretch tables with the fixed join; their CPU time was not printed.
+Residual and mean error are in % FS, power in mW, CPU time in minutes.
+
+===========================  ========  ========  ========  ======  ========  =======  ======
+Run                          Residual  Mean      Power     Re-     Points a  Newton   CPU
+                                       error               starts  period    a point  min
+===========================  ========  ========  ========  ======  ========  =======  ======
+tt 0.3141 FS *               1.090     0.056     8.73      5
+tt −0.5 FS *                 0.891     0.078     8.72      3
+tt +0.5 FS                   2.822     1.300     8.72      0       251       4.79     54.3
+fast_cold 0.3141 FS *        2.807     0.704     9.64      2
+fast_cold −0.5 FS            0.0017    0.331     9.63      5       262       4.67     55.7
+fast_cold +0.5 FS *          2.659     1.537     9.63      1
+slow_cold 0.3141 FS          0.0026    0.0036    5.93      3       256       5.18     61.1
+slow_cold −0.5 FS            0.878     0.542     5.92      3       257       5.16     61.5
+slow_cold +0.5 FS *          0.0012    0.0034    5.93      3
+slow_hot 0.3141 FS           1.569     0.161     8.36      0       239       4.81     53.3
+slow_hot −0.5 FS             2.652     0.368     8.36      0       239       4.84     52.2
+slow_hot +0.5 FS             1.605     0.700     8.36      0       238       4.83     52.1
+===========================  ========  ========  ========  ======  ========  =======  ======
+
+Twenty-five restarts in all passed every stop. Two stretches stopped
+again before they got past the next period start: tt 0.3141 FS in period
+112, one period after its restart, and fast_cold −0.5 FS at the very
+instant of its stop before, in period 150. The retry from the same state
+with forced points every 0.5 ns over one period passed each.
+The runs took 52 to 62 CPU minutes each, at about 9.4 ms a Newton iteration
+on the shared cores, and up to about 90 minutes of wall time; the whole
+`.ci/run` took 107 minutes. The rows and the cause of the residuals are
+in section 2.40: analog_power is met (8.72 mW at tt, both signs);
+function_typical, dc_tracking at +0.5 FS and residual_every_corner are
+not.
+
+The reference runs of benches/reference.toml on this build (first
+build's step settings, tt 0.3141 FS and fast_cold +0.5 FS) ran beside
+the CI run at the lowest priority. They had run about 30 of an estimated
+70 CPU minutes each when the CI run ended, and had not completed when
+this record was written, so the comparison of the rescued runs with a
+denser reference (Hann mean and residual within a tenth of their limits)
+is not made yet on this build.
+
+The overload run on this build (`signoff sim benches/overload.toml
+mod_overload --corner slow_cold`, commit 44f09df, beside the CI run at the
+lowest priority) completed after 2 restarts (periods 105 and 117) and
+failed on the join of section 2.39; measured afterwards from its stretch
+tables, stage 2 recovered 20 periods after the input returned from
+1.25 FS to 0.5 FS (row stage2_recovery, at most 40), with integrator
+peaks of 3.00 V during the overload and 0.48 V before and 0.49 V after
+it. Stage 2 was reset in periods 64, 68, 72, 76, 80 and 84, each after a
+period that ended with x4 at 0.87 to 2.0 V, and not before the overload,
+where x4 stayed within ±0.52 V. Its stretches ran 122 minutes, most of
+them waiting at the lowest priority while the CI run held the cores.
 
 7. Crossings
 ============

@@ -297,7 +297,7 @@ covers it.
      - Two comparators on x4 against +1 V and −1 V, each holding a
        one-period reset of INT3 and INT4 (design notes section 2.34); first
        single-ended against VREFP, which the flash's common-mode kick at the
-       strobe tripped at |x4| near 0.4 V, now differential as the flash
+       strobe tripped with x4 near ±0.4 V, now differential as the flash
        (ilosa_cmpov, section 2.38).
      - tests/test_ovld.py (no reset over tones from 1 to 190 kHz at −6
        and −1 dBFS in the ideal loop with the detector as built);

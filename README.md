@@ -26,7 +26,10 @@ the switch gates and hv buffers down for the decisions.
 
 The whole modulator is built on transistors with the revised coefficients,
 and INT1 (ota1, its switches and a common-centroid capacitor array) is drawn
-in Magic and simulated from its extracted netlist. The real-number model,
+in Magic and simulated from its extracted netlist, with parallel fingers
+merged as LVS compares them. Every whole-modulator run completes, through
+restarts from its saved node voltages where ngspice stops. Stage 2 is reset
+after an overload by two comparators on x4 at ±1 V. The real-number model,
 the trim register with its make target and the logic flow come next.
 `signoff run` ends SIGNOFF OPEN on signoff/ilosa.toml: every row that is not
 met yet, and every part that is not built yet, is listed in
@@ -50,10 +53,17 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
 | input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
-| function_typical, dc_tracking, analog_power | see signoff/ilosa.limits.toml | design notes section 6.3 | mod_dc, INT1 extracted |
+| function_typical | ≤ 0.02% FS rms | 1.090% at tt (pending, design notes section 2.40) | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
+| dc_tracking | ≤ 1% FS | 0.003 to 0.700% at six runs; 1.300% at tt and 1.537% at fast_cold, both +0.5 FS (pending) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
+| analog_power | ≤ 10 mW | 8.72 mW at −0.5 and +0.5 FS | mod_dc at tt, ±0.5 FS |
+| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0026% at slow_cold; 1.090% (tt), 1.569% (slow_hot), 2.807% (fast_cold) (pending) | mod_dc, 4 corners at 0.3141 FS |
+| stage2_recovery | ≤ 40 periods | 20 periods at slow_cold, design notes section 6.5 | mod_overload at slow_cold (make overload), outside CI |
 
 Unless a row says otherwise, the figures are from the clean-clone run of
-`signoff run signoff/ilosa.toml` on this build.
+`signoff run signoff/ilosa.toml` on commit 44f09df. Five of its mod_dc
+runs failed after their transient on a join of the restarted stretches
+that the next commit mends, and their figures were measured afterwards
+from the stretch tables of that run (design notes sections 2.39 and 6.5).
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
 and of the logic flow have no bench yet and are pending. As drawn, stage 2
@@ -95,6 +105,11 @@ make test     # the project's tests, then signoff run on each configuration
 `make crossings` runs each block's shortest bench at the two corner
 crossings (slow and cold at the highest VDDA and lowest VDDD, fast and hot
 at the lowest VDDA, passives at the opposite extreme), outside CI.
+`make overload` runs the stage-2 overload recovery at slow_cold, and
+`make reference` the whole-modulator runs at tt (0.3141 FS) and fast_cold
+(+0.5 FS) at the first build's step settings, against which the figures
+of the CI runs are compared (design notes section 6.5). Both are outside
+CI.
 
 The tools are xschem, ngspice, Icarus Verilog, Magic, Netgen, KLayout,
 Python 3 with NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`
@@ -110,29 +125,37 @@ analog, with DRC, LVS and their rows on the extracted netlists).
 
 ## 5. Run time
 
-The whole-modulator bench mod_dc simulates 288 clock periods of 1095 MOS:
-INT1 extracted (244, one device a finger), the rest from the schematics,
-with 200 lv MOS, most of them in the overload detector and the phase
-generator. It runs gear at reltol 1e-3 with KLU, and gives each CLK and
-RST_N edge as four PWL pieces, without which runs stopped inside a clock
-edge (design notes, sections 2.18, 2.30 and 2.31). In 40-period profiles
-at tt (scratch copies of the mod_dc deck, on a machine shared with four to
-ten other runs), this build takes 596 CPU seconds at 371 accepted points a
-period, a fifth of the points rejected and 4.8 Newton iterations an
-accepted point.
-The phase generator with one delay gate in each delay cut the iterations
-by 20%. Trapezoidal integration took about 40% less CPU time but stopped
-six of nine whole runs, and the looser tolerances changed nothing or
-stopped the run (design notes, sections 2.33 and 6.2). The whole gear run
-at tt of the previous phase generator took 100 CPU minutes on the shared
-machine, against the 20 minutes aimed for, so CI cannot hold the nine runs
-of the locked rows. The whole gear run at tt with this build's generator
-and INT1 tracks stopped in period 125 with 'timestep too small' on VREFP
-(design notes section 2.33). `minutes` on mod_dc is 25, so those runs end with a
-time-out in two waves of eight. The rows they feed stay pending, and the
-whole-run figures in design notes section 6 come from runs outside CI.
-The clean-clone `.ci/run` of commit c666b35 took 38 minutes on eight
-cores (design notes section 6.3).
+The whole-modulator bench mod_dc simulates 288 clock periods of the macro
+as built: 798 MOS (428 hv NMOS, 312 hv PMOS and 58 lv MOS of the phase
+generator's standard cells), counted in the netlist that the runs
+simulate, with INT1 and ota1 from their merged extraction (design notes
+section 2.35). It runs gear at reltol 1e-3, trtol 20, vntol 1e-4 and
+abstol 1e-9 with KLU, a 2 ns step limit and each CLK and RST_N edge in
+four PWL pieces. ngspice does not recover from a failed Newton step, so a
+run that stops with 'timestep too small' is restarted from every circuit
+node voltage at the last period start before the stop, and a stretch that
+stops again at once is run again with forced time points through its
+clock edges (design notes section 2.36). Each run prints its restarts,
+points_per_period, newton_per_point and cpu_min.
+
+| Figure | Value | Run |
+|---|---|---|
+| points a period | 238 to 262 | the seven CI runs of commit 44f09df that printed it |
+| Newton iterations a point | 4.67 to 5.18 | the same |
+| CPU minutes of a run in CI | 52.1 (slow_hot) to 61.5 (slow_cold) | the same, twelve runs at once on eight cores; each run in design notes section 6.5 |
+| CPU minutes of a lone run | about 43, not measured whole | 7.8 ms an iteration in a lone 48-period run of the macro at tt, times 1125 iterations a period and 288 periods |
+| restarts | 0 to 5 a run, 25 in all | the twelve CI runs |
+| CI time | 107 minutes | clean-clone `.ci/run` of commit 44f09df |
+
+The 20 CPU minutes aimed for a lone run and the 60 minutes for CI are not
+met, and `run_time` in signoff/pending records the attempts (design notes
+section 6.4): every step setting tried comes to 1120 to 1310 Newton
+iterations a period, three quarters of the points fall in the 28 ns after
+the clock edges, and an iteration costs 7.8 ms alone and about 9.4 ms with
+the cores shared. `make test` therefore runs the twelve macro runs of
+signoff/ilosa.toml at once (`signoff run -j 12`) rather than in two waves
+of eight, and `minutes` on mod_dc is 125, twice the slowest run measured
+(61.5 CPU minutes).
 
 ## 6. Layout of the repository
 
@@ -141,9 +164,9 @@ cores (design notes section 6.3).
 | `xschem/` | leaf cells, one schematic a block |
 | `spice/` | phase path, the two stages and the macro, hand-written |
 | `layout/` | Magic Tcl scripts of ota1 and INT1, and the GDS post-step |
-| `benches/` | ngspice decks of the sign-off benches, and the crossing corners |
-| `scripts/` | the mod_dc command and its measurement code |
+| `benches/` | ngspice decks of the sign-off benches, the crossing corners, and the overload, reference and restart configurations |
+| `scripts/` | the mod_dc command with its restarts, its measurement code, and the finger merge of the extraction |
 | `rtl/` | the NCF |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `tests/` | measurement tests, test cases and planted faults |
+| `tests/` | measurement, detector, restart and extraction tests, test cases (`tests/cases/`) and planted faults |
 | `doc/` | design notes, the review table and the INT1 layout picture |
