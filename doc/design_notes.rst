@@ -708,31 +708,37 @@ within 1 fs of the next stretch's start and writes 15 digits
 section 6.5 were measured after the CI run, from its stretch tables,
 with the fixed join.
 
-2.40 The stage-1 error is not cancelled at three corners
----------------------------------------------------------
+2.40 A one-point clock spike that shifted the decisions
+--------------------------------------------------------
 
-The twelve runs of that CI run are the first whole runs of the macro at
-±0.5 FS and off tt. The in-band residual, 0.02% FS at most, is met at
-slow_cold at 0.3141 and +0.5 FS (0.0026% and 0.0012%) and at fast_cold
-−0.5 FS (0.0017%), and is 0.88% to 2.8% everywhere else (section 6.5).
-None of those runs came near the detector's 1 V (largest integrator
-output 0.53 to 0.69 V) or shows x3 and x4 at zero through φ1, and
-one flash code in the twelve runs holds a bubble, at fast_cold and
-0.3141 FS (scratch script on the runs' tables). The sinc5 output taken every eight periods (scratch script on the runs'
-NCF outputs) is flat for long stretches, at the input plus a steady
-offset (+0.002 FS at tt, +0.005 FS at fast_cold, none at slow_cold), and
-then wanders by up to 0.07 FS over 50 to 100 periods before it returns:
-in-band stage-1 quantization error that the NCF does not cancel. A
-mismatch of that size, about a tenth between the analog stage-2 path and
-the NCF's H2, is far beyond the ±2% of the trim code, and the first
-build met function_typical at tt with the same NCF. Its cause is not
-found yet. The candidates that this build changed and the next issue
-touches are INT1's settling (0.87% left at slow_hot on the extraction),
-the output common modes (cm_offset_mv 45 to 91 mV in these runs) and the
-benches' stand-ins; the model bench of the issue after that compares the
-stage-2 gain with the NCF directly. function_typical, dc_tracking at
-+0.5 FS (1.30% at tt, 1.54% at fast_cold) and residual_every_corner stay
-pending with these figures.
+As first measured, the twelve runs of that CI run met the residual row
+only at slow_cold (0.3141 and +0.5 FS) and at fast_cold −0.5 FS, with
+0.88% to 2.8% FS elsewhere and mean errors of 1.30% (tt +0.5 FS) and
+1.54% (fast_cold +0.5 FS). The sinc5 output taken every eight periods
+was flat for long stretches and then wandered by up to 0.07 FS over 50
+to 100 periods, with no stage-2 reset. The flash codes as captured
+differed from x4 at the period end by 4 to 7 levels in four to six
+periods of each failing run, at the same periods in runs of other
+corners (109, 125 and 202), and x4 did not move in those periods. The
+rising CLK edges found in the table came 0.004 to 0.009 of a period
+apart there: the table held v(clk) at 1.2 V for a single time point
+exactly at the period start, between points at 0 V (scratch scripts on
+the runs' tables). ngspice's repeating PWL source (r=0) gives that value
+when a time point falls exactly on its repeat. The macro sees CLK through
+50 Ω and 2 pF, so a spike of one 3 ps step does not reach it, but the
+measurement took it as a clock period: one extra decision entered the
+NCF, and y1 and y2 were paired with the wrong periods until the records
+realigned.
+
+measure.falling_edges (and rising_edges through it) now counts a
+crossing only if the clock stays on its new side for 2 ns
+(tests/test_measure.py holds a one-point spike and a 3 ns pulse). With it
+and the join of section 2.39, the transients of that CI run give a
+residual of 0.0012% to 0.0055% FS at eleven runs and 0.0219% at fast_cold
+and 0.3141 FS, and mean errors of 0.003% to 0.499% FS (section 6.5).
+function_typical, dc_tracking and analog_power are met on those
+transients; residual_every_corner misses at fast_cold by 0.0019% FS and
+stays pending.
 
 2.41 The ota1 fault after the merged extraction
 ------------------------------------------------
@@ -1155,26 +1161,29 @@ of commit 44f09df ran the twelve mod_dc runs of signoff/ilosa.toml twelve
 at once on the eight cores (signoff run -j 12), INT1 and ota1 extracted,
 the rest from the schematics, 798 MOS. Every transient completed. The
 five runs marked * failed on the join of section 2.39 after their
-transient, and their figures were measured afterwards from the run's
-stretch tables with the fixed join; their CPU time was not printed.
-Residual and mean error are in % FS, power in mW, CPU time in minutes.
+transient, and their CPU time was not printed. Every figure below was
+measured afterwards from the run's stretch tables with the fixed join and
+the clock edges of section 2.40, since the run's own figures were
+corrupted by the clock spike; points, iterations and CPU time are as the
+run printed them. Residual and mean error are in % FS, power in mW, CPU
+time in minutes.
 
 ===========================  ========  ========  ========  ======  ========  =======  ======
 Run                          Residual  Mean      Power     Re-     Points a  Newton   CPU
                                        error               starts  period    a point  min
 ===========================  ========  ========  ========  ======  ========  =======  ======
-tt 0.3141 FS *               1.090     0.056     8.73      5
-tt −0.5 FS *                 0.891     0.078     8.72      3
-tt +0.5 FS                   2.822     1.300     8.72      0       251       4.79     54.3
-fast_cold 0.3141 FS *        2.807     0.704     9.64      2
+tt 0.3141 FS *               0.0021    0.210     8.73      5
+tt −0.5 FS *                 0.0055    0.193     8.73      3
+tt +0.5 FS                   0.0027    0.214     8.73      0       251       4.79     54.3
+fast_cold 0.3141 FS *        0.0219    0.458     9.64      2
 fast_cold −0.5 FS            0.0017    0.331     9.63      5       262       4.67     55.7
-fast_cold +0.5 FS *          2.659     1.537     9.63      1
+fast_cold +0.5 FS *          0.0032    0.499     9.63      1
 slow_cold 0.3141 FS          0.0026    0.0036    5.93      3       256       5.18     61.1
-slow_cold −0.5 FS            0.878     0.542     5.92      3       257       5.16     61.5
+slow_cold −0.5 FS            0.0121    0.045     5.93      3       257       5.16     61.5
 slow_cold +0.5 FS *          0.0012    0.0034    5.93      3
-slow_hot 0.3141 FS           1.569     0.161     8.36      0       239       4.81     53.3
-slow_hot −0.5 FS             2.652     0.368     8.36      0       239       4.84     52.2
-slow_hot +0.5 FS             1.605     0.700     8.36      0       238       4.83     52.1
+slow_hot 0.3141 FS           0.0013    0.041     8.38      0       239       4.81     53.3
+slow_hot −0.5 FS             0.0015    0.065     8.37      0       239       4.84     52.2
+slow_hot +0.5 FS             0.0015    0.036     8.38      0       238       4.83     52.1
 ===========================  ========  ========  ========  ======  ========  =======  ======
 
 Twenty-five restarts in all passed every stop. Two stretches stopped
@@ -1184,10 +1193,10 @@ instant of its stop before, in period 150. The retry from the same state
 with forced points every 0.5 ns over one period passed each.
 The runs took 52 to 62 CPU minutes each, at about 9.4 ms a Newton iteration
 on the shared cores, and up to about 90 minutes of wall time; the whole
-`.ci/run` took 107 minutes. The rows and the cause of the residuals are
-in section 2.40: analog_power is met (8.72 mW at tt, both signs);
-function_typical, dc_tracking at +0.5 FS and residual_every_corner are
-not.
+`.ci/run` took 107 minutes. On these figures function_typical
+(0.0021% at tt), dc_tracking (0.499% at most) and analog_power (8.73 mW
+at tt, both signs) are met, and residual_every_corner misses at fast_cold
+(0.0219%).
 
 The reference runs of benches/reference.toml on this build (first
 build's step settings, tt 0.3141 FS and fast_cold +0.5 FS) ran beside

@@ -20,6 +20,7 @@ DECIMATION      = 16
 SINC_ORDER      = 5
 LOGIC_LOW       = 0.2              # fractions of VDDD
 LOGIC_HIGH      = 0.8
+EDGE_HOLD       = 2e-9             # s a clock level must last after its edge
 DECISIONS       = ("y1",) + tuple(f"y2t{k}" for k in range(7))
 REPO            = Path(__file__).resolve().parent.parent
 NCF_SOURCES     = (REPO / "tests" / "ncf_tb.sv", REPO / "rtl" / "ilosa_ncf.sv")
@@ -105,7 +106,13 @@ def _time(table: Mapping, time: str) -> np.ndarray:
 
 def falling_edges(table: Mapping, vddd: float, clock: str = "clk",
                   time: str = "time") -> np.ndarray:
-    """Times at which CLK falls through VDDD/2 after a clean high level."""
+    """Times at which CLK falls through VDDD/2 after a clean high level.
+
+    A crossing counts only if CLK then stays below VDDD/2 for EDGE_HOLD.
+    ngspice's repeating PWL source can put CLK at its high level for a
+    single time point exactly at a period boundary, which would otherwise
+    count as a rising and a falling edge there.
+    """
     if not vddd > 0:
         raise MeasureError(f"VDDD {vddd} is not positive")
     t = _time(table, time)
@@ -122,7 +129,13 @@ def falling_edges(table: Mapping, vddd: float, clock: str = "clk",
             armed = True
         if armed and v[i - 1] >= threshold > v[i]:
             fraction = (v[i - 1] - threshold) / (v[i - 1] - v[i])
-            edges.append(t[i - 1] + fraction * (t[i] - t[i - 1]))
+            edge = t[i - 1] + fraction * (t[i] - t[i - 1])
+            j = i
+            while j < len(v) and t[j] < edge + EDGE_HOLD and v[j] < threshold:
+                j += 1
+            if j < len(v) and t[j] < edge + EDGE_HOLD:
+                continue          # back above the threshold at once: a glitch
+            edges.append(edge)
             armed = False
     return np.array(edges)
 

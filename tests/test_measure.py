@@ -332,3 +332,35 @@ def test_power_rejects_bad_window_or_column():
         measure.power(table, {"i(vdda)": 3.3}, 0.5e-6, 2e-6)
     with pytest.raises(MeasureError, match="i\\(vrefp\\)"):
         measure.power(table, {"i(vrefp)": 2.15}, 0, 1e-6)
+
+
+def spiked_clock(spike: bool):
+    """Two periods of a 1.2 V clock in 1 ns ramps, with or without a single
+    point at the high level exactly at the second period's start, as
+    ngspice's repeating PWL source wrote it in the CI runs of commit 44f09df."""
+    t = [0.0, 1e-9, 78.125e-9, 79.125e-9, 156.25e-9 - 0.1e-12]
+    v = [0.0, 1.2, 1.2, 0.0, 0.0]
+    if spike:
+        t += [156.25e-9]
+        v += [1.2]
+    t += [156.25e-9 + 3e-12, 157.25e-9, 234.375e-9, 235.375e-9, 312.5e-9]
+    v += [0.004, 1.2, 1.2, 0.0, 0.0]
+    return {"time": np.array(t), "clk": np.array(v)}
+
+
+def test_a_one_point_clock_spike_is_no_edge():
+    clean, spiked = spiked_clock(False), spiked_clock(True)
+    for find in (measure.rising_edges, measure.falling_edges):
+        assert find(spiked, 1.2) == pytest.approx(find(clean, 1.2), abs=1e-12)
+    rises = measure.rising_edges(spiked, 1.2)
+    falls = measure.falling_edges(spiked, 1.2)
+    assert rises == pytest.approx([0.5e-9, 156.75e-9], abs=10e-12)
+    assert falls == pytest.approx([78.625e-9, 234.875e-9], abs=10e-12)
+
+
+def test_a_clock_high_for_three_nanoseconds_still_counts():
+    t = np.array([0.0, 1e-9, 4e-9, 5e-9, 10e-9])
+    v = np.array([0.0, 1.2, 1.2, 0.0, 0.0])
+    table = {"time": t, "clk": v}
+    assert measure.rising_edges(table, 1.2) == pytest.approx([0.5e-9])
+    assert measure.falling_edges(table, 1.2) == pytest.approx([4.5e-9])

@@ -31,9 +31,13 @@ merged as LVS compares them. Every whole-modulator run completes, through
 restarts from its saved node voltages where ngspice stops. Stage 2 is reset
 after an overload by two comparators on x4 at ±1 V. The real-number model,
 the trim register with its make target and the logic flow come next.
-`signoff run` ends SIGNOFF OPEN on signoff/ilosa.toml: every row that is not
-met yet, and every part that is not built yet, is listed in
-`signoff/pending` with its figure and reason.
+Every row that is not met yet, and every part that is not built yet, is
+listed in `signoff/pending` with its figure and reason. The clean-clone
+CI run of commit 44f09df ended SIGNOFF FAIL on signoff/ilosa.toml, from
+three faults mended since (the join of restarted stretches, a one-point
+clock spike taken as a period, and the build of the planted ota1 fault;
+design notes sections 2.39 to 2.41); the CI run of the commits after it
+was not made.
 
 ## 2. Results
 
@@ -53,17 +57,19 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
 | input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
-| function_typical | ≤ 0.02% FS rms | 1.090% at tt (pending, design notes section 2.40) | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
-| dc_tracking | ≤ 1% FS | 0.003 to 0.700% at six runs; 1.300% at tt and 1.537% at fast_cold, both +0.5 FS (pending) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
-| analog_power | ≤ 10 mW | 8.72 mW at −0.5 and +0.5 FS | mod_dc at tt, ±0.5 FS |
-| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0026% at slow_cold; 1.090% (tt), 1.569% (slow_hot), 2.807% (fast_cold) (pending) | mod_dc, 4 corners at 0.3141 FS |
+| function_typical | ≤ 0.02% FS rms | 0.0021% at tt | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
+| dc_tracking | ≤ 1% FS | 0.0034 to 0.499% (fast_cold +0.5 FS) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
+| analog_power | ≤ 10 mW | 8.73 mW at −0.5 and +0.5 FS | mod_dc at tt, ±0.5 FS |
+| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0021% (tt), 0.0013% (slow_hot), 0.0026% (slow_cold); 0.0219% at fast_cold (pending) | mod_dc, 4 corners at 0.3141 FS |
 | stage2_recovery | ≤ 40 periods | 20 periods at slow_cold, design notes section 6.5 | mod_overload at slow_cold (make overload), outside CI |
 
 Unless a row says otherwise, the figures are from the clean-clone run of
-`signoff run signoff/ilosa.toml` on commit 44f09df. Five of its mod_dc
-runs failed after their transient on a join of the restarted stretches
-that the next commit mends, and their figures were measured afterwards
-from the stretch tables of that run (design notes sections 2.39 and 6.5).
+`signoff run signoff/ilosa.toml` on commit 44f09df. Its mod_dc figures
+were measured afterwards from the transients of that run, with the join
+of restarted stretches and the clock-edge detection that later commits
+mend (design notes sections 2.39, 2.40 and 6.5); as printed in that run,
+five runs failed on the join and the others were corrupted by a one-point
+clock spike. The CI run of this commit was not made.
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
 and of the logic flow have no bench yet and are pending. As drawn, stage 2
