@@ -1200,11 +1200,13 @@ at tt, both signs) are met, and residual_every_corner misses at fast_cold
 
 The reference runs of benches/reference.toml on this build (first
 build's step settings, tt 0.3141 FS and fast_cold +0.5 FS) ran beside
-the CI run at the lowest priority. They had run about 30 of an estimated
-70 CPU minutes each when the CI run ended, and had not completed when
-this record was written, so the comparison of the rescued runs with a
-denser reference (Hann mean and residual within a tenth of their limits)
-is not made yet on this build.
+the CI run at the lowest priority. They had run about 30 CPU minutes
+each when the CI run ended, and had not completed when this record was
+written: the tt run had run 73 CPU minutes without a stop, and the
+fast_cold run had stopped once, at 19.53 µs (period 124), and gone on
+after a restart at the same settings. The comparison of the rescued runs
+with a denser reference (Hann mean and residual within a tenth of their
+limits) is therefore not made yet on this build.
 
 The overload run on this build (`signoff sim benches/overload.toml
 mod_overload --corner slow_cold`, commit 44f09df, beside the CI run at the
