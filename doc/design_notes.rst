@@ -1202,11 +1202,18 @@ The reference runs of benches/reference.toml on this build (first
 build's step settings, tt 0.3141 FS and fast_cold +0.5 FS) ran beside
 the CI run at the lowest priority. They had run about 30 CPU minutes
 each when the CI run ended, and had not completed when this record was
-written: the tt run had run 73 CPU minutes without a stop, and the
-fast_cold run had stopped once, at 19.53 µs (period 124), and gone on
-after a restart at the same settings. The comparison of the rescued runs
-with a denser reference (Hann mean and residual within a tenth of their
-limits) is therefore not made yet on this build.
+written, except the tt run. That run completed without a restart in
+74.8 CPU minutes at 405 points a period and 4.83 Newton iterations a
+point. Measured with the final code as in the table above, its sinc5
+output taken every eight periods sits at 0.3162 FS for the first 200
+periods of the record, as the CI run at trtol 20 does, and then moves up
+by as much as 0.042 FS over its last 50 periods, with clean clock edges.
+Over the whole record it reads a residual of 1.226% FS and a Hann mean
+of 0.3195 FS, against 0.0021% and 0.3162 FS for the CI run, so the two
+do not agree within a tenth of the limits. The cause of that late
+excursion is not analysed yet. The fast_cold reference had stopped once,
+at 19.53 µs (period 124), and gone on after a restart at the same
+settings, and had not completed.
 
 The overload run on this build (`signoff sim benches/overload.toml
 mod_overload --corner slow_cold`, commit 44f09df, beside the CI run at the
