@@ -723,16 +723,21 @@ corners (109, 125 and 202), and x4 did not move in those periods. The
 rising CLK edges found in the table came 0.004 to 0.009 of a period
 apart there: the table held v(clk) at 1.2 V for a single time point
 exactly at the period start, between points at 0 V (scratch scripts on
-the runs' tables). ngspice's repeating PWL source (r=0) gives that value
-when a time point falls exactly on its repeat. The macro sees CLK through
-50 Ω and 2 pF, so a spike of one 3 ps step does not reach it, but the
-measurement took it as a clock period: one extra decision entered the
+the runs' tables). The clock is ngspice's repeating PWL source (r=0), and
+the spike sits where a time point falls exactly on its repeat, which
+points to that source; the source itself was not examined further. The
+macro sees CLK through 50 Ω and 2 pF (100 ps), so a spike of one 3 ps
+step reaches it by an estimated 40 mV at most, but the measurement took
+it as a clock period: one extra decision entered the
 NCF, and y1 and y2 were paired with the wrong periods until the records
 realigned.
 
 measure.falling_edges (and rising_edges through it) now counts a
 crossing only if the clock stays on its new side for 2 ns
-(tests/test_measure.py holds a one-point spike and a 3 ns pulse). With it
+(tests/test_measure.py holds a one-point spike and a 3 ns pulse). Writing
+the clock as a plain PWL over the whole run, without r=0, would remove
+the spike at its source, but changes every deck and needs the whole runs
+again, so it is left for the next run of them. With it
 and the join of section 2.39, the transients of that CI run give a
 residual of 0.0012% to 0.0055% FS at eleven runs and 0.0219% at fast_cold
 and 0.3141 FS, and mean errors of 0.003% to 0.499% FS (section 6.5).
@@ -1197,6 +1202,14 @@ on the shared cores, and up to about 90 minutes of wall time; the whole
 (0.0021% at tt), dc_tracking (0.499% at most) and analog_power (8.73 mW
 at tt, both signs) are met, and residual_every_corner misses at fast_cold
 (0.0219%).
+
+The waveforms of all twelve runs were read with the final measurement
+(scratch script on the joined tables): x1 to x4 stay within 0.53 to
+0.69 V of zero at the period ends after the reset release (limit 0.8 V),
+the output common modes sit 38 to 91 mV from VCM at the release and 28 to
+91 mV on average over the record (R30, issue 14), no flash code holds a
+bubble or differs from x4 at the period end by more than one level, and
+codes 0 and 7 make 11% to 33% of the periods.
 
 The reference runs of benches/reference.toml on this build (first
 build's step settings, tt 0.3141 FS and fast_cold +0.5 FS) ran beside

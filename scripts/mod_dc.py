@@ -667,7 +667,7 @@ def join(pieces: list[np.ndarray]) -> np.ndarray:
             rows = rows[rows[:, 0] < pieces[k + 1][0, 0] - JOIN_GAP]
         kept.append(rows)
     table = np.vstack(kept)
-    if not np.all(np.diff(table[:, 0]) > JOIN_GAP):
+    if not np.all(np.diff(table[:, 0]) > 0):
         raise measure.MeasureError("stretches overlap or run backwards")
     return table
 

@@ -19,7 +19,7 @@ xint4 VDDA VSS IB4 VCM x3p x3n VREFP VREFN P1 P1D P1DB P2 P2B P2D
 + TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
 + RST RSTB x4p x4n ilosa_int4
 
-* x4 fans out to eight comparators and back to INT3
+* x4 fans out to seven flash and two overload comparators and back to INT3
 xcw_x4p x4p VSS cparasitic C=70f
 xcw_x4n x4n VSS cparasitic C=70f
 

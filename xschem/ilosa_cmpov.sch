@@ -248,7 +248,7 @@ C {lab_pin.sym} 640 820 0 0 {name=l69 sig_type=std_logic lab=Q_STACK}
 C {lab_pin.sym} 600 790 0 0 {name=l70 sig_type=std_logic lab=RESET}
 C {lab_pin.sym} 640 760 0 0 {name=l71 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 640 790 0 0 {name=l72 sig_type=std_logic lab=VDDA}
-T {set-reset latch, drives the select gates} 730 780 0 0 0.2 0.2 {}
+T {set-reset latch, holds the decision for a period into the reset combiner} 730 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 790 0 0 {name=MQP2
 l=0.4u
 w=4u
