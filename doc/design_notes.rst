@@ -668,6 +668,11 @@ other decisions (mod_restart_run). Stage 2 is a loop whose decisions
 near a threshold turn on any difference, so the trtol 20 case stays a
 listed miss.
 
+With the clock of section 2.42 the check reads 0.017 mV with the same
+decisions at the first build's settings (10.6 CPU minutes) and 0.272 mV
+with the same decisions at trtol 20 (6.4 CPU minutes), both `signoff sim
+benches/restart.toml` at tt, the two at once on the machine.
+
 2.38 The overload detector fired in normal operation on transistors
 --------------------------------------------------------------------
 
@@ -755,6 +760,46 @@ longer remade that netlist, and signoff refused the stale extraction
 against the patched schematic, so the CI run of commit 44f09df failed
 the faults check. The fault now builds with make netlists layout
 extracted.
+
+2.42 The clock source drove the pin, with false points at the boundaries
+--------------------------------------------------------------------------
+
+The reference runs of section 6.5 disagreed with the CI runs. Read with
+the final measurement (scratch scripts on their tables), each reference
+run held exactly one decision that changed ahead of its strobe: y1 at
+36.5619 µs in the tt run and y2t6 at 36.4056 µs in the fast_cold run, in
+a single time step that ended 0.6 to 0.7 ns before the rising CLK edge of
+periods 234 and 233, where every other decision of the run changed 3 to
+8 ns after its edge. Both came in the step just ahead of a time point
+that the table holds at exactly the period boundary with CLK at its high
+level, the one-point spike of section 2.40, which the reference runs hold
+at eight (tt) and three (fast_cold) boundaries. In the tt run the early y1
+switched INT1's DAC inside φ2: INT1's output stepped by −0.48 V and then
++0.72 V against the −0.137 V of a normal period, and the record's
+residual rose from flat to 1.226% FS. The fast_cold run's early y2t6
+took its residual to 0.0086% against 0.0032% in the CI run.
+
+Two faults of the bench made this possible. The deck named the clock
+source's node clk and the pin CLK, with 50 Ω and 2 pF between them, but
+ngspice folds node names to lower case, so the resistor was shorted and
+the source drove the pin directly: every false source point reached the
+macro at full height, not through the 100 ps filter that section 2.40
+counted on. And the false points come from the repeating PWL source
+(r=0); the mechanism by which a point on the boundary brings a latch over
+a step earlier was inferred, not traced: a trial step to the boundary
+breakpoint sees CLK high, is cut back, and Newton keeps the other state
+of a latch from there. A small deck of the source alone, run with points
+forced onto every boundary, showed no false point (scratch run), so the
+source was not reduced to a test case.
+
+The clock is now written out period by period as a plain PWL, shifted
+for each restarted stretch as the other sources are, and its source node
+is clk_s, so that the pin sees it through the 50 Ω and 2 pF
+(tests/test_mod_dc.py). Each run prints stray_decisions, the decision
+changes in the record that come more than 20 ns after the last rising
+CLK edge (measure.stray_decisions, tests in tests/test_measure.py); it is
+1 in each reference run above. The runs with the new clock are in
+section 6.6.
 
 3. Departures from the architecture
 ===================================

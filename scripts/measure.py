@@ -21,6 +21,7 @@ SINC_ORDER      = 5
 LOGIC_LOW       = 0.2              # fractions of VDDD
 LOGIC_HIGH      = 0.8
 EDGE_HOLD       = 2e-9             # s a clock level must last after its edge
+DECISION_WINDOW = 20e-9            # s after a rising CLK edge in which decisions change
 DECISIONS       = ("y1",) + tuple(f"y2t{k}" for k in range(7))
 REPO            = Path(__file__).resolve().parent.parent
 NCF_SOURCES     = (REPO / "tests" / "ncf_tb.sv", REPO / "rtl" / "ilosa_ncf.sv")
@@ -193,6 +194,35 @@ def capture(table: Mapping, vddd: float, min_edges: int,
                                f"{edges[first] * 1e9:.2f} ns")
         bits[:, j] = level > vddd / 2
     return Capture(bits, edges)
+
+
+def stray_decisions(table: Mapping, vddd: float, start: float, stop: float,
+                    clock: str = "clk", time: str = "time",
+                    decisions: Sequence[str] = DECISIONS) -> int:
+    """Decision changes between start and stop that no rising CLK edge explains.
+
+    The comparators strobe at the rising CLK edge and their outputs settle
+    within DECISION_WINDOW; a change anywhere else means a latch flipped on
+    its own, which a false time point of the simulator can cause.
+    """
+    if not stop > start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    edges = rising_edges(table, vddd, clock, time)
+    if len(edges) == 0:
+        raise MeasureError("no rising CLK edge in the table")
+    t = _time(table, time)
+    count = 0
+    for name in decisions:
+        level = _column(table, name)
+        if len(level) != len(t):
+            raise MeasureError(f"column {name} and {time} differ in length")
+        high = level > vddd / 2
+        changes = t[1:][high[1:] != high[:-1]]
+        changes = changes[(changes >= start) & (changes <= stop)]
+        index = np.searchsorted(edges, changes, side="right") - 1
+        after = np.where(index >= 0, changes - edges[np.maximum(index, 0)], np.inf)
+        count += int(np.sum((index < 0) | (after > DECISION_WINDOW)))
+    return count
 
 
 # -----------------------------------------------------------------------------

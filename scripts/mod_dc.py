@@ -143,10 +143,17 @@ def edge_points(start: float, rising: bool, vddd: float) -> list[tuple[float, fl
     return points
 
 
-def clock_points(vddd: float) -> list[tuple[float, float]]:
-    """One clock period, high first, repeated for the whole run."""
-    points = edge_points(0.0, True, vddd) + edge_points(CLOCK_PERIOD / 2, False, vddd)
-    return points + [(CLOCK_PERIOD, 0.0)]
+def clock_points(vddd: float, periods: int) -> list[tuple[float, float]]:
+    """CLK for the whole run, high first in each period.
+
+    Written out period by period: ngspice's repeating PWL (r=0) put CLK at
+    its high level for single time points on the period boundaries.
+    """
+    points = []
+    for k in range(periods):
+        start = k * CLOCK_PERIOD
+        points += edge_points(start, True, vddd) + edge_points(start + CLOCK_PERIOD / 2, False, vddd)
+    return points + [(periods * CLOCK_PERIOD, 0.0)]
 
 
 def reset_points(vddd: float, release: float = RELEASE) -> list[tuple[float, float]]:
@@ -163,7 +170,8 @@ def shifted(points: list[tuple[float, float]], start: float, stop: float) -> str
     local = [(0.0, float(np.interp(start, times, volts)))]
     local += [(t - start, v) for t, v in points if start < t < stop]
     local.append((stop - start, float(np.interp(stop, times, volts))))
-    return " ".join(f"{t:.9g} {v:.9g}" for t, v in local)
+    pairs = [f"{t:.12g} {v:.9g}" for t, v in local]
+    return "\n+ ".join(" ".join(group) for group in chunks(pairs, 8))
 
 
 def forced_points(windows: list[tuple[float, float]], step: float) -> list[float]:
@@ -294,10 +302,10 @@ vinn_src  vinn_s  0 pwl({shifted(input_points(plan.vin_fs, plan.overload, -1), t
 rinn      vinn_s  VINN 50
 cinn      VINN    0 10p
 
-* clock, high first so that phi1 opens the run, and reset; a stretch
-* starts on a period boundary, so the clock needs no shift
-vclk_src  clk     0 pwl({" ".join(f"{t:.9g} {v:.9g}" for t, v in clock_points(vddd))}) r=0
-rclk      clk     CLK 50
+* clock, high first so that phi1 opens the run, and reset. ngspice folds
+* node names to lower case, so the source node must not be named clk.
+vclk_src  clk_s   0 pwl({shifted(clock_points(vddd, plan.periods + 1), t0, stop)})
+rclk      clk_s   CLK 50
 vrst_src  rst_s   0 pwl({shifted(reset_points(vddd, plan.release), t0, stop)})
 rrst      rst_s   RST_N 50
 
@@ -725,6 +733,7 @@ def figures(table_path: Path, vin_fs: float, vdd: float, vddd: float, workdir: P
         "peak_output_v":     float(np.max(np.abs(differential))),
         "cm_release_mv":     float(np.max(np.abs(release_common - release_vcm))) * 1e3,
         "cm_offset_mv":      float(np.max(np.abs(np.mean(common - vcm, axis=1)))) * 1e3,
+        "stray_decisions":   measure.stray_decisions(table, vddd, first, stop),
     }
 
 

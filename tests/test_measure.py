@@ -364,3 +364,51 @@ def test_a_clock_high_for_three_nanoseconds_still_counts():
     table = {"time": t, "clk": v}
     assert measure.rising_edges(table, 1.2) == pytest.approx([0.5e-9])
     assert measure.falling_edges(table, 1.2) == pytest.approx([4.5e-9])
+
+
+def strobed_table(stray_at=None):
+    """Decisions that change 6 ns after the rising edges of periods 2, 4 and 6.
+
+    stray_at, a time, adds one more change of y1 there and back 2 ns later.
+    """
+    bits = np.zeros((8, 8), dtype=np.uint8)
+    table = clock_table(bits, bits, samples_per_period=400)
+    t = table["time"]
+    period = np.floor((t - 6e-9) / T).astype(int)
+    for j, name in enumerate(measure.DECISIONS):
+        level = ((period >= 2) & (period < 4)) | (period >= 6)
+        if j % 2:
+            level = ~level
+        table[name] = np.where(level, VDDD, 0.0)
+    if stray_at is not None:
+        inside = (t >= stray_at) & (t < stray_at + 2e-9)
+        table["y1"] = np.where(inside, VDDD - table["y1"], table["y1"])
+    return table
+
+
+def test_decisions_after_their_strobe_are_not_stray():
+    table = strobed_table()
+    assert measure.stray_decisions(table, VDDD, 0.0, 8 * T) == 0
+
+
+@pytest.mark.parametrize("before_edge, strays", [(1e-9, 1), (30e-9, 2)])
+def test_a_decision_ahead_of_its_strobe_is_stray(before_edge, strays):
+    # y1 flips before the rising edge of period 5 and back 2 ns later, which
+    # is after that edge (and so explained by it) only when the flip came 1 ns before
+    table = strobed_table(stray_at=5 * T - before_edge)
+    assert measure.stray_decisions(table, VDDD, 0.0, 8 * T) == strays
+    # outside the window asked for it does not count
+    assert measure.stray_decisions(table, VDDD, 6 * T, 8 * T) == 0
+
+
+def test_stray_decisions_reject_broken_input():
+    table = strobed_table()
+    with pytest.raises(measure.MeasureError):
+        measure.stray_decisions(table, VDDD, 2 * T, T)
+    broken = dict(table)
+    del broken["y2t3"]
+    with pytest.raises(measure.MeasureError, match="y2t3"):
+        measure.stray_decisions(broken, VDDD, 0.0, 8 * T)
+    flat = dict(table, clk=np.zeros(len(table["time"])))
+    with pytest.raises(measure.MeasureError, match="rising"):
+        measure.stray_decisions(flat, VDDD, 0.0, 8 * T)

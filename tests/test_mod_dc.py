@@ -196,7 +196,7 @@ def test_overload_without_recovery_fails(tmp_path):
 
 def pwl_levels(text, times, repeat=None):
     """Evaluate a PWL written by mod_dc at the given times."""
-    body = text.split()
+    body = [word for word in text.split() if word != "+"]
     t = np.array([float(a) for a in body[0::2]])
     v = np.array([float(b) for b in body[1::2]])
     if repeat is not None:
@@ -211,13 +211,34 @@ def corners(points):
 def test_clock_is_high_first_and_falls_at_half_period():
     period = mod_dc.CLOCK_PERIOD
     times = np.array([0.0, 0.5e-9, 1e-9, period / 4, period / 2 + 0.5e-9,
-                      period / 2 + 1e-9, 0.75 * period, 2 * period + 1e-9])
-    levels = pwl_levels(corners(mod_dc.clock_points(1.2)), times, repeat=period)
-    assert levels == pytest.approx([0.0, 0.6, 1.2, 1.2, 0.6, 0.0, 0.0, 1.2], abs=1e-9)
+                      period / 2 + 1e-9, 0.75 * period, 2 * period - 1e-12, 2 * period,
+                      2 * period + 1e-9, 3 * period])
+    levels = pwl_levels(corners(mod_dc.clock_points(1.2, 3)), times)
+    assert levels == pytest.approx([0.0, 0.6, 1.2, 1.2, 0.6, 0.0, 0.0, 0.0, 0.0, 1.2, 0.0],
+                                   abs=1e-9)
 
 
 def test_edges_come_in_pieces():
-    assert len(mod_dc.clock_points(1.2)) == 2 * (mod_dc.EDGE_PIECES + 1) + 1
+    assert len(mod_dc.clock_points(1.2, 5)) == 5 * 2 * (mod_dc.EDGE_PIECES + 1) + 1
+
+
+def test_clock_is_written_out_and_filtered_at_the_pin(tmp_path):
+    # a repeating PWL put single points at the high level on the period
+    # boundaries, and a source node named clk is the pin CLK in ngspice
+    period = mod_dc.CLOCK_PERIOD
+    plan = mod_dc.Plan(0.3141, VDD, VDDD, 40)
+    text = mod_dc.deck("h.spice", "n.spice", plan, mod_dc.Stretch(12 * period, 40 * period),
+                       tmp_path / "t.txt")
+    source = [line for line in text.splitlines() if line.startswith("vclk_src")]
+    assert len(source) == 1 and "r=" not in text.lower()
+    name, plus, minus = source[0].split()[:3]
+    assert plus.lower() != "clk" and f"rclk      {plus}   CLK 50" in text
+    body = text[text.index(source[0]) + len(f"{name}  {plus}   0 pwl("):]
+    body = body[:body.index(")")]
+    # the stretch keeps the absolute clock: high just after each period start
+    local = np.array([0.0, 1e-9, period / 2 + 1e-9, period - 1e-12, period + 1e-9, 28 * period])
+    levels = pwl_levels(body, local)
+    assert levels == pytest.approx([0.0, VDDD, 0.0, 0.0, VDDD, 0.0], abs=1e-9)
 
 
 def test_reset_released_once():
