@@ -742,7 +742,8 @@ crossing only if the clock stays on its new side for 2 ns
 (tests/test_measure.py holds a one-point spike and a 3 ns pulse). Writing
 the clock as a plain PWL over the whole run, without r=0, would remove
 the spike at its source, but changes every deck and needs the whole runs
-again, so it is left for the next run of them. With it
+again, so it was left for the next run of them (done in section 2.42,
+after the spike was found to reach the circuit). With it
 and the join of section 2.39, the transients of that CI run give a
 residual of 0.0012% to 0.0055% FS at eleven runs and 0.0219% at fast_cold
 and 0.3141 FS, and mean errors of 0.003% to 0.499% FS (section 6.5).
@@ -1269,9 +1270,10 @@ by as much as 0.042 FS over its last 50 periods, with clean clock edges.
 Over the whole record it reads a residual of 1.226% FS and a Hann mean
 of 0.3195 FS, against 0.0021% and 0.3162 FS for the CI run, so the two
 do not agree within a tenth of the limits. The cause of that late
-excursion is not analysed yet. The fast_cold reference had stopped once,
+excursion, a decision that changed ahead of its strobe, is in section 2.42. The fast_cold reference had stopped once,
 at 19.53 µs (period 124), and gone on after a restart at the same
-settings, and had not completed.
+settings, and had not completed; it later completed with the same kind
+of early decision (section 2.42).
 
 The overload run on this build (`signoff sim benches/overload.toml
 mod_overload --corner slow_cold`, commit 44f09df, beside the CI run at the
@@ -1284,6 +1286,82 @@ it. Stage 2 was reset in periods 64, 68, 72, 76, 80 and 84, each after a
 period that ended with x4 at 0.87 to 2.0 V, and not before the overload,
 where x4 stayed within ±0.52 V. Its stretches ran 122 minutes, most of
 them waiting at the lowest priority while the CI run held the cores.
+
+6.6 Runs with the clock written out
+-----------------------------------
+
+The clean-clone `.ci/run` of commit f8d0306 (clock of section 2.42, INT1
+and ota1 extracted, the rest from the schematics, 798 MOS) ran the twelve
+mod_dc runs of signoff/ilosa.toml twelve at once on the eight cores. The
+two reference runs and the overload run of this commit ran beside it at
+the lowest priority (signoff sim, benches/reference.toml and
+benches/overload.toml). Every figure below is as the run printed it.
+Residual and mean error in % FS, power in mW, CPU time in minutes.
+
+===========================  ========  ========  ======  ======  ======  ======  =====  ======
+Run                          Residual  Mean      Power   Re-     Points  Newton  CPU    Stray
+                                       error             starts  a       a       min    deci-
+                                                                 period  point          sions
+===========================  ========  ========  ======  ======  ======  ======  =====  ======
+tt 0.3141 FS                 0.0016    0.193     8.73    0       255     4.63    53.5   0
+tt −0.5 FS                   0.0012    0.182     8.73    3       258     4.67    53.9   0
+tt +0.5 FS                   0.0018    0.196     8.73    0       255     4.62    52.6   0
+fast_cold 0.3141 FS          0.0023    0.394     9.64    1       256     4.59    54.1   0
+fast_cold −0.5 FS            0.0024    0.285     9.63    1       257     4.61    53.6   0
+fast_cold +0.5 FS            0.0043    0.427     9.63    0       255     4.55    52.7   0
+slow_cold 0.3141 FS          0.0025    0.0047    5.94    0       256     5.19    60.5   0
+slow_cold −0.5 FS            0.0124    0.035     5.93    4       260     5.25    62.9   0
+slow_cold +0.5 FS            0.0104    0.0001    5.93    3       258     5.19    62.1   0
+slow_hot 0.3141 FS           0.0012    0.043     8.38    0       240     4.91    54.3   0
+slow_hot −0.5 FS             0.0013    0.071     8.38    0       240     4.90    54.1   0
+slow_hot +0.5 FS             0.0012    0.036     8.38    1       240     4.91    54.1   0
+===========================  ========  ========  ======  ======  ======  ======  =====  ======
+
+Thirteen restarts, each at the same settings, passed every stop; no
+stretch needed the forced points. No decision changed outside its strobe
+window in any run. residual_every_corner (0.3141 FS) is met at every
+corner, at most 0.0025% (slow_cold), and leaves the pending list;
+function_typical reads 0.0016% at tt, dc_tracking at most 0.427%
+(fast_cold +0.5 FS) and analog_power 8.73 mW at tt. The runs took 52.6
+to 62.9 CPU minutes each and the whole `.ci/run` 107 minutes, so run_time
+stays pending. The fast_cold 0.3141 FS residual of 0.0219% that the CI
+run of commit 44f09df gave (section 6.5) did not come back; that run had
+the clock of before, and whether a stray decision caused it was not
+checked, since its tables are gone.
+
+The overload run (`signoff sim benches/overload.toml mod_overload
+--corner slow_cold`) completed after 2 restarts (periods 13 and 56) in
+28.0 CPU minutes: stage 2 recovered 19 periods after the input returned
+from 1.25 FS to 0.5 FS (row stage2_recovery, at most 40), with integrator
+peaks of 3.00 V during the overload, 0.46 V before and 0.63 V after it.
+
+The two reference runs of this commit (`signoff sim benches/reference.toml
+mod_reference`, the first build's step settings) completed without a
+restart and with no stray decision:
+
+==========================  ========  ===========  ==========  ======  =======  ======
+Run                         Residual  Hann mean    Mean error  Points  Newton   CPU
+                            % FS      FS           % FS        a       a point  min
+                                                               period
+==========================  ========  ===========  ==========  ======  =======  ======
+reference tt 0.3141 FS      0.00079   0.316226     0.213       411     4.82     68.1
+CI run tt 0.3141 FS         0.00165   0.316029     0.193       255     4.63     53.5
+reference fast_cold +0.5    0.00152   0.505296     0.530       405     4.79     67.0
+CI run fast_cold +0.5       0.00434   0.504267     0.427       255     4.55     52.7
+==========================  ========  ===========  ==========  ======  =======  ======
+
+At tt the CI run agrees with its reference within a tenth of the limits:
+0.00086% FS apart on the residual (a tenth of the limit is 0.002%) and
+0.020% FS on the Hann mean (0.1%). At fast_cold +0.5 FS it does not, by
+a little: 0.0028% FS apart on the residual and 0.103% FS on the Hann
+mean. Neither fast_cold run restarted, so that difference is the
+integration error of the relaxed truncation tolerance (trtol 20 against
+the reference's default), not the restart; the CI run's figures are still
+far inside their rows (0.0043% against 0.02%, 0.43% against 1%). The tt
+CI run had no restart either, so these two runs do not exercise the
+rescue; the runs that did restart (thirteen restarts in seven runs) have
+no reference of their own. reference_comparison stays on the pending
+list with these figures.
 
 7. Crossings
 ============

@@ -136,12 +136,13 @@ result.
    * - Q2
      - A dead stage 2 passes the DC tracking and agreement rows at the
        slow and fast corners, since H2 has a double zero at DC.
-     - still open
-     - A project row holding the in-band residual at 0.3141 FS to 0.02%
-       at every corner needs three more whole-macro runs, which the
-       120-minute CI limit does not hold. The causes of the slow_cold
-       residual of the first build are fixed (R22, R23 below).
-     - Pending key residual_every_corner.
+     - fixed
+     - The project row residual_every_corner holds the in-band residual
+       at 0.3141 FS to 0.02% at every corner in CI (R39); the causes of
+       the slow_cold residual of the first build are fixed (R22, R23
+       below). It is met in the CI run of commit f8d0306, 0.0012% to
+       0.0025% (design notes section 6.6).
+     - Row residual_every_corner.
    * - Q3
      - INT1 settling and opamp margin were judged only in φ2, while
        INT2's 6 pF loads INT1 in φ1.
@@ -199,8 +200,8 @@ this build.
      - The slow_cold cause is fixed by R22 and R23. The project row that
        would hold the 0.3141 FS residual at every corner needs three more
        macro runs, which the 120-minute CI limit does not hold.
-     - Row function_typical at tt; pending key residual_every_corner for
-       the other corners.
+     - Row function_typical at tt; row residual_every_corner at every
+       corner.
    * - R15
      - One macro run took 59 CPU minutes and twelve are needed.
      - high

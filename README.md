@@ -33,11 +33,11 @@ after an overload by two comparators on x4 at ±1 V. The real-number model,
 the trim register with its make target and the logic flow come next.
 Every row that is not met yet, and every part that is not built yet, is
 listed in `signoff/pending` with its figure and reason. The clean-clone
-CI run of commit 44f09df ended SIGNOFF FAIL on signoff/ilosa.toml, from
-three faults mended since (the join of restarted stretches, a one-point
-clock spike taken as a period, and the build of the planted ota1 fault;
-design notes sections 2.39 to 2.41); the CI run of the commits after it
-was not made.
+CI run of commit f8d0306, whose macro runs take the clock written out
+period by period (design notes section 2.42), ended SIGNOFF PASS on
+ilosa_ota1, SIGNOFF OPEN on ilosa_int1 and SIGNOFF FAIL on ilosa only
+because residual_every_corner, still on the pending list, was met; that
+row has left the list since.
 
 ## 2. Results
 
@@ -57,19 +57,15 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
 | input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
-| function_typical | ≤ 0.02% FS rms | 0.0021% at tt | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
-| dc_tracking | ≤ 1% FS | 0.0034 to 0.499% (fast_cold +0.5 FS) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
+| function_typical | ≤ 0.02% FS rms | 0.0016% at tt | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
+| dc_tracking | ≤ 1% FS | 0.0001 to 0.427% (fast_cold +0.5 FS) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
 | analog_power | ≤ 10 mW | 8.73 mW at −0.5 and +0.5 FS | mod_dc at tt, ±0.5 FS |
-| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0021% (tt), 0.0013% (slow_hot), 0.0026% (slow_cold); 0.0219% at fast_cold (pending) | mod_dc, 4 corners at 0.3141 FS |
-| stage2_recovery | ≤ 40 periods | 20 periods at slow_cold, design notes section 6.5 | mod_overload at slow_cold (make overload), outside CI |
+| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0016% (tt), 0.0023% (fast_cold), 0.0025% (slow_cold), 0.0012% (slow_hot) | mod_dc, 4 corners at 0.3141 FS |
+| stage2_recovery | ≤ 40 periods | 19 periods at slow_cold, design notes section 6.6 | mod_overload at slow_cold (make overload), outside CI |
 
 Unless a row says otherwise, the figures are from the clean-clone run of
-`signoff run signoff/ilosa.toml` on commit 44f09df. Its mod_dc figures
-were measured afterwards from the transients of that run, with the join
-of restarted stretches and the clock-edge detection that later commits
-mend (design notes sections 2.39, 2.40 and 6.5); as printed in that run,
-five runs failed on the join and the others were corrupted by a one-point
-clock spike. The CI run of this commit was not made.
+`signoff run signoff/ilosa.toml` on commit f8d0306, as its runs printed
+them (design notes section 6.6).
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
 and of the logic flow have no bench yet and are pending. As drawn, stage 2
@@ -114,7 +110,7 @@ at the lowest VDDA, passives at the opposite extreme), outside CI.
 `make overload` runs the stage-2 overload recovery at slow_cold, and
 `make reference` the whole-modulator runs at tt (0.3141 FS) and fast_cold
 (+0.5 FS) at the first build's step settings, against which the figures
-of the CI runs are compared (design notes section 6.5). Both are outside
+of the CI runs are compared (design notes section 6.6). Both are outside
 CI.
 
 The tools are xschem, ngspice, Icarus Verilog, Magic, Netgen, KLayout,
@@ -137,21 +133,24 @@ generator's standard cells), counted in the netlist that the runs
 simulate, with INT1 and ota1 from their merged extraction (design notes
 section 2.35). It runs gear at reltol 1e-3, trtol 20, vntol 1e-4 and
 abstol 1e-9 with KLU, a 2 ns step limit and each CLK and RST_N edge in
-four PWL pieces. ngspice does not recover from a failed Newton step, so a
+four PWL pieces; the clock is written out period by period and reaches
+the pin through 50 Ω and 2 pF. ngspice does not recover from a failed Newton step, so a
 run that stops with 'timestep too small' is restarted from every circuit
 node voltage at the last period start before the stop, and a stretch that
 stops again at once is run again with forced time points through its
 clock edges (design notes section 2.36). Each run prints its restarts,
-points_per_period, newton_per_point and cpu_min.
+points_per_period, newton_per_point and cpu_min, and stray_decisions,
+the decision changes that no rising CLK edge explains (design notes
+section 2.42).
 
 | Figure | Value | Run |
 |---|---|---|
-| points a period | 238 to 262 | the seven CI runs of commit 44f09df that printed it |
-| Newton iterations a point | 4.67 to 5.18 | the same |
-| CPU minutes of a run in CI | 52.1 (slow_hot) to 61.5 (slow_cold) | the same, twelve runs at once on eight cores; each run in design notes section 6.5 |
+| points a period | 240 to 260 | the twelve mod_dc runs of the CI run of commit f8d0306 |
+| Newton iterations a point | 4.55 to 5.25 | the same |
+| CPU minutes of a run in CI | 52.6 (tt) to 62.9 (slow_cold) | the same, twelve runs at once on eight cores; each run in design notes section 6.6 |
 | CPU minutes of a lone run | about 43, not measured whole | 7.8 ms an iteration in a lone 48-period run of the macro at tt, times 1125 iterations a period and 288 periods |
-| restarts | 0 to 5 a run, 25 in all | the twelve CI runs |
-| CI time | 107 minutes | clean-clone `.ci/run` of commit 44f09df |
+| restarts | 0 to 4 a run, 13 in all | the same |
+| CI time | 107 minutes | clean-clone `.ci/run` of commit f8d0306 |
 
 The 20 CPU minutes aimed for a lone run and the 60 minutes for CI are not
 met, and `run_time` in signoff/pending records the attempts (design notes
@@ -160,8 +159,8 @@ iterations a period, three quarters of the points fall in the 28 ns after
 the clock edges, and an iteration costs 7.8 ms alone and about 9.4 ms with
 the cores shared. `make test` therefore runs the twelve macro runs of
 signoff/ilosa.toml at once (`signoff run -j 12`) rather than in two waves
-of eight, and `minutes` on mod_dc is 125, twice the slowest run measured
-(61.5 CPU minutes).
+of eight, and `minutes` on mod_dc is 126, twice the slowest run measured
+(62.9 CPU minutes).
 
 ## 6. Layout of the repository
 
