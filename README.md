@@ -37,7 +37,8 @@ CI run of commit f8d0306, whose macro runs take the clock written out
 period by period (design notes section 2.42), ended SIGNOFF PASS on
 ilosa_ota1, SIGNOFF OPEN on ilosa_int1 and SIGNOFF FAIL on ilosa only
 because residual_every_corner, still on the pending list, was met; that
-row has left the list since.
+row has left the list since, and the CI run of the commit that removed it
+was not made.
 
 ## 2. Results
 
