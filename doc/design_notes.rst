@@ -1329,6 +1329,14 @@ run of commit 44f09df gave (section 6.5) did not come back; that run had
 the clock of before, and whether a stray decision caused it was not
 checked, since its tables are gone.
 
+The waveforms of all twelve runs were read (scratch script on their
+tables): x1 to x4 stay within 0.66 V of zero at the period ends after the
+reset release (limit 0.8 V), the output common modes sit 42 to 89 mV from
+VCM at the release (cm_release_mv as printed; R30, issue 14), no flash
+code of the record holds a bubble, each code is within one level of x4
+at its strobe against ideal thresholds at 0.125 V steps, and codes 0 and
+7 make 11% to 29% of the periods.
+
 The overload run (`signoff sim benches/overload.toml mod_overload
 --corner slow_cold`) completed after 2 restarts (periods 13 and 56) in
 28.0 CPU minutes: stage 2 recovered 19 periods after the input returned

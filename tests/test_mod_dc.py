@@ -194,13 +194,11 @@ def test_overload_without_recovery_fails(tmp_path):
         mod_dc.overload_figures(short, VDDD)
 
 
-def pwl_levels(text, times, repeat=None):
+def pwl_levels(text, times):
     """Evaluate a PWL written by mod_dc at the given times."""
     body = [word for word in text.split() if word != "+"]
     t = np.array([float(a) for a in body[0::2]])
     v = np.array([float(b) for b in body[1::2]])
-    if repeat is not None:
-        times = np.mod(times, repeat)
     return np.interp(times, t, v)
 
 
