@@ -63,7 +63,7 @@ test: all
 
 # Each block's shortest bench at the two corner crossings, outside CI.
 # Results land in build/crossings/BENCH/spec/table.md.
-CROSSING_BENCHES := ota1_ac ota2_ac int1_settle int3_settle flash noise bias_start
+CROSSING_BENCHES := ota1_ac ota2_ac ota3_ac int1_settle int3_settle flash noise bias_start
 
 crossings: all
 	for bench in $(CROSSING_BENCHES); do \

@@ -30,6 +30,10 @@ rrefp REFPS REFP 50
 vrefn REFNS 0 1.15
 rrefn REFNS REFN 50
 xvcm  REFP REFN 0 VCM ilosa_vcm
+* The run starts from 0 V with uic, and the divider alone would take
+* microseconds to charge the VCM decap, so the macro's start-up pull is
+* placed as in the macro.
+xvcmstart VDDA 0 REFP REFN RST RSTB VCM ilosa_vcmstart
 
 * IB1 and IB2 feed idle opamps of stage 1, so every bias output has its load
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias

@@ -18,6 +18,9 @@ vrefp VREFP 0 2.15
 vrefn VREFN 0 1.15
 vcm   VCM   0 1.65
 vin   VIN   0 1.65
+* The block's own sign-off holds ota1 at its rated 10 uA bias, with INT1's
+* devices written out below because the other cells of the loop are not
+* drawn. The macro's configuration runs ota1 in the cells themselves.
 ib    IB    0 10u
 
 * ----------------------------------------------------------------------------
@@ -61,14 +64,14 @@ xci4  S   OUT cap_cmim w=51.53u l=51.53u
 xci5  S   OUT cap_cmim w=51.53u l=51.53u
 xtop2 TOP P2  S    VSS  sg13_hv_nmos w=40u l=0.45u ng=4
 xtop1 TOP P1  VCM  VSS  sg13_hv_nmos w=40u l=0.45u ng=4
-xbinn BOT P1  VIN  VSS  sg13_hv_nmos w=20u l=0.45u ng=2
-xbinp BOT P1B VIN  VDDA sg13_hv_pmos w=40u l=0.45u ng=4
-xbrp  BOT DPB VREFP VDDA sg13_hv_pmos w=60u l=0.45u ng=6
-xbrn  BOT DN  VREFN VSS  sg13_hv_nmos w=20u l=0.45u ng=2
+xbinn BOT P1  VIN  VSS  sg13_hv_nmos w=20u l=0.45u
+xbinp BOT P1B VIN  VDDA sg13_hv_pmos w=40u l=0.45u
+xbrp  BOT DPB VREFP VDDA sg13_hv_pmos w=60u l=0.45u
+xbrn  BOT DN  VREFN VSS  sg13_hv_nmos w=20u l=0.45u
 xrstn S   VSS OUT  VSS  sg13_hv_nmos w=5u l=0.45u
 xrstp S   VDDA OUT VDDA sg13_hv_pmos w=10u l=0.45u
-xcf   OUT CMN cap_cmim w=18u l=18u
-xcs   CA  CB  cap_cmim w=12.8u l=12.8u
+xcf   OUT CMN cap_cmim w=18.151u l=18.151u
+xcs   CA  CB  cap_cmim w=12.804u l=12.804u
 xcan  CA  P2  OUT  VSS  sg13_hv_nmos w=2u l=0.45u
 xcap  CA  P2B OUT  VDDA sg13_hv_pmos w=4u l=0.45u
 xcav  CA  P1  VCM  VSS  sg13_hv_nmos w=2u l=0.45u
@@ -76,21 +79,17 @@ xcbn  CB  P2  CMN  VSS  sg13_hv_nmos w=2u l=0.45u
 xcbr  CB  P1  CMREF VSS sg13_hv_nmos w=2u l=0.45u
 xws   S   VSS cparasitic C=40f
 xwo   OUT VSS cparasitic C=50f
-* integrator 2 sampling capacitor, loads x1 in phi1
-xcs2a L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2b L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2c L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2d L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2e L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2f L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2g L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2h L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2i L2  T2  cap_cmim w=19.89u l=19.89u
-xcs2j L2  T2  cap_cmim w=19.89u l=19.89u
-xl2n  L2  P1  OUT  VSS  sg13_hv_nmos w=20u l=0.45u ng=2
-xl2p  L2  P1B OUT  VDDA sg13_hv_pmos w=40u l=0.45u ng=4
-xl2v  L2  P2  VCM  VSS  sg13_hv_nmos w=20u l=0.45u ng=2
-xt2v  T2  P1  VCM  VSS  sg13_hv_nmos w=30u l=0.45u ng=3
+* integrator 2 sampling capacitor, six 1 pF units, loads x1 in phi1
+xcs2a L2  T2  cap_cmim w=25.767u l=25.767u
+xcs2b L2  T2  cap_cmim w=25.767u l=25.767u
+xcs2c L2  T2  cap_cmim w=25.767u l=25.767u
+xcs2d L2  T2  cap_cmim w=25.767u l=25.767u
+xcs2e L2  T2  cap_cmim w=25.767u l=25.767u
+xcs2f L2  T2  cap_cmim w=25.767u l=25.767u
+xl2n  L2  P1  OUT  VSS  sg13_hv_nmos w=30u l=0.45u
+xl2p  L2  P1B OUT  VDDA sg13_hv_pmos w=60u l=0.45u
+xl2v  L2  P2  VCM  VSS  sg13_hv_nmos w=30u l=0.45u
+xt2v  T2  P1  VCM  VSS  sg13_hv_nmos w=90u l=0.45u ng=9
 xwl   L2  VSS cparasitic C=50f
 .ends
 

@@ -802,6 +802,92 @@ CLK edge (measure.stray_decisions, tests in tests/test_measure.py); it is
 1 in each reference run above. The runs with the new clock are in
 section 6.6.
 
+2.43 Loop gain read by voltage injection alone
+----------------------------------------------
+
+The AC benches cut each loop with a zero-volt source and read the loop
+gain as the return voltage over the forward one (Middlebrook's voltage
+injection). That reading equals the loop gain only where the side that
+drives the cut has a far lower impedance than the side it drives, and at
+the opamp gates it has not: the gate-drain capacitance of the input pair,
+multiplied by the gain of the first stage, loads the gate side. In the
+first ota3_ac run at tt (schematic) the voltage injection read 105.8° for
+INT3 and 95.0° for INT4 in φ1, where the loop gain itself gives 80.8° and
+66.3°. At the output cut of the common-mode loop it rose above one again
+from about 100 MHz, where the opamp's output impedance is no longer small
+against the network's, so the worst crossing read −97°. On the extracted
+INT1 at tt it read 71.7° (φ1) and 80.1° (φ2) against 66.1° and 75.4°.
+
+The benches now follow each voltage injection with a current injection
+into the return side of the same cut and combine the two, 1/(1 + T) =
+1/(1 + Tv) + 1/(1 + Ti), which holds whatever the impedances on either
+side. As a check, the differential loops of INT3 and INT4 in φ1 were also
+cut at the opamp outputs (scratch deck on the tt run of ota3_ac,
+schematic). The combined figure was the same there, 80.768° and 66.303°,
+while the voltage injection alone gave no unity crossing for INT3 at that
+cut.
+
+2.44 No operating point with the flash comparators at fast_cold
+---------------------------------------------------------------
+
+With its strobe low, the output latch of each comparator holds either
+state. The operating point of ota3_ac at fast_cold failed through gmin
+and source stepping with every node at NaN, and the same deck without the
+nine comparators converged. The bench now sets a nodeset on each latch
+output (Q and QB), and ota2_ac does the same for cmp1.
+
+2.45 A shunt on every node after gmin stepping
+----------------------------------------------
+
+In the first ota2_ac run of the loop-gain script at tt (schematic), INT2's
+summing nodes sat at 1.770 V in φ2 against DC-path targets of 1.598 and
+1.702 V, with the outputs 0.103 V apart. Zero-volt ammeters in a scratch
+copy of that deck found 17.70 nA in each of the nine Cs2 and Cb2 units on
+the top plate at 1.7704 V, that is 10 nS from the capacitor's inner node to
+ground, and nothing else on that node conducts. ngspice had reached this
+operating point through dynamic gmin stepping. The same deck started from
+that point through nodesets converged without stepping, the ammeters read
+0.1 pA and the summing nodes 1.6500 V. A 1 V source feeding 1 pF through
+1 GΩ, added to a run that went through ngspice's true gmin stepping, read
+16 mV, about 60 nS to ground. So after gmin stepping (ngspice-45) the
+reported solution carries a shunt of 10 to 60 nS on every node, and any
+node held through more than about 10 MΩ is wrong. Section 2.6 ascribes a
+similar shift of 1 GΩ paths at 105 C to switch leakage, which this may
+explain; that was not rerun.
+
+The loop-gain benches now rerun the operating-point deck from its own
+result until a run needs no stepping, which took two runs in each phase
+at every corner of every bench, and start the sweep run from there. The
+sweep run fails if any of its operating points needs stepping, and each
+integrator's output common mode, differential output and summing-node
+common mode must lie within 0.1 V of their working point. Holding the
+nodes through 1 MΩ was tried first and dropped. With unclamped targets it
+found a second operating point, with the outputs at 0 V, the CMFB target
+below ground and the CMFB switches pulling CMREF down with it, and with
+targets clamped to 0.2 V no stepping method converged for ota1_ac at
+slow_hot in φ1. The margins of the runs recorded in section 9 did not move
+(ota3_ac 67.14° at slow_hot before and after), and the supply currents
+moved by up to 0.4%.
+
+2.46 The settling benches ran with VCM far below its level
+----------------------------------------------------------
+
+int1_settle and int3_settle start from 0 V with uic and take VCM from
+the divider alone, without the start-up pull that the macro places on it
+(ilosa_vcmstart). The divider charges the 40 pF VCM decap through
+12.5 kΩ, so when the measured step came VCM still sat about 0.6 V low: a
+scratch copy of the tt int1_settle deck (schematic) read VCM 0.63 V
+below 1.65 V at the end of the measured period, and INT1's summing nodes
+and outputs sat that much lower. With the start-up pull placed as in the
+macro, the same deck read VCM within 60 to 90 mV of 1.65 V after the
+reset release and the end error fell from 0.075% to 0.021% of the step
+(settle_ns 48.0 and 50.0 ns). int3_settle now places the start-up pull,
+and its row stays met (signoff sim int3_settle at both slow corners,
+schematic): 0.0107% at slow_hot and 0.0635% at slow_cold, against 0.0211%
+and 0.0815% before. int1_settle still runs without it, and its figures in
+this build carry the fault until the bench is rebuilt with its long-φ2
+reference (R26).
+
 3. Departures from the architecture
 ===================================
 
@@ -812,10 +898,9 @@ architecture. The departures below remain.
   output, section 2.9), and its 12 pF Miller capacitor is drawn as two
   units per side (section 2.25).
 - INT3 and INT4 use ilosa_ota3 in place of a scaled ota2 (section 2.20).
-  From its mirror ratios ota3 draws about 0.49 mA in INT3 and 0.17 mA in
-  INT4, about 2.2 mW against the 1.8 mW budget of both. This is an estimate
-  from the schematic, not a measured figure; the macro's analog power is
-  measured by mod_dc.
+  ota3 draws 0.51 mA in INT3 and 0.17 mA in INT4 at tt (idd_int3_ma and
+  idd_int4_ma of ota3_ac, schematic), about 2.3 mW against the 1.8 mW
+  budget of both.
 - ilosa_vcmstart (section 2.16) is a block that the architecture does
   not list. The overload detector of section 2.34 is two ilosa_cmpov
   comparators in stage 2 (the flash comparator without its kickback
@@ -1371,6 +1456,20 @@ rescue; the runs that did restart (thirteen restarts in seven runs) have
 no reference of their own. reference_comparison stays on the pending
 list with these figures.
 
+The same two reference runs give the common modes that the new rows
+vcm_accuracy and cm_offset judge, read as means over the 256 period ends
+of the record from their tables. VCM sits 14.7 mV (tt) and 9.9 mV
+(fast_cold) above the midpoint of VREFP and VREFN. The output common
+modes, each against VCM, are given in the next table.
+
+==========================  ======  ======  ======  ======
+Run                         INT1    INT2    INT3    INT4
+                            mV      mV      mV      mV
+==========================  ======  ======  ======  ======
+reference tt 0.3141 FS      +68.6   +18.2   -11.7   -22.5
+reference fast_cold +0.5    +89.9   +13.1   -13.6   -42.0
+==========================  ======  ======  ======  ======
+
 7. Crossings
 ============
 
@@ -1412,10 +1511,117 @@ in the pending list under the key crossings until those rows are met.
 The points below were seen in the runs of this build and are not yet
 acted on.
 
-- The idle opamps that load the bias outputs in int1_settle and ota2_ac
-  have no common-mode loop, so their outputs sit wherever their offset
-  puts them. Only their bias branches matter to those benches.
+- The idle opamps that load the bias outputs in int1_settle and the
+  loop-gain benches have no common-mode loop, so their outputs sit wherever
+  their offset puts them. Only their bias branches matter to those benches.
 - The flash's neutralising devices add about 0.5 to 0.8 pF per side on x4
   in φ2 and about 2 pF on STB (estimates, not measured). INT4's settling
   with that load is covered only by the macro runs.
 - ota2 draws about 0.8 mA in INT2, at its budget.
+
+9. Opamp loop gain in the integrators
+=====================================
+
+The benches ota1_ac, ota2_ac and ota3_ac are command benches of
+scripts/loop_gain.py. Each run reads the integrator from the netlist that
+signoff hands it and writes a copy in which the opamp is cut from its
+network. In a schematic the opamp is the one instance of its cell, and in
+a flat extraction (INT1 in signoff/ilosa.toml) every element on a net
+named xamp_* belongs to it. On the summing nodes, the outputs and VDDA the
+opamp's side becomes a new port amp_NET, and the network keeps its own
+net. The copy is then placed with the real bias block, the integrator's
+load and an idle opamp on each spare bias output, as in the macro. The
+benches are listed in the table below.
+
+=========  =====================  ==============================================
+Bench      Opamp under test       Load and bias
+=========  =====================  ==============================================
+ota1_ac    INT1                   INT2 with its opamp on IB2, 30 fF x1 wire,
+                                  ota3 on IB3 and IB4
+ota2_ac    INT2                   INT3 with its opamp on IB3, cmp1 with its strobe
+                                  low, ota1 on IB1 and ota3 on IB4
+ota3_ac    INT3 and INT4, each    INT4 on x3; on x4 seven cmp2 with the ladder,
+           cut in turn            two cmpov, INT3's Cg and 70 fF of wire;
+                                  ota1 on IB1, ota2 on IB2
+=========  =====================  ==============================================
+
+Each phase is a static deck, with the switch gates at their levels of φ1
+or φ2, y1 = 1 and flash bits 0 to 3 set. The summing and CMFB nodes of
+every integrator get their DC through 1 GΩ in the sweep run, from an
+operating point found as section 2.45 describes. Each loop is read with a voltage
+and a current injection (section 2.43), from 1 Hz to 1 GHz at 20 points
+a decade, and the margin is the least over every unity crossing, with the
+phase unwrapped point by point from 1 Hz. dc_gain_db is the opamp gain in
+φ2 at 1 Hz, gbw_mhz its magnitude at 1 MHz, and idd_ma the opamp's own
+supply current; in the flat INT1 the bias diodes MB and MBN stay on the
+network's VDDA, since they touch no inner net of the opamp. Started from
+nodesets, the operating point before each of the eight sweeps also takes
+2 s in place of 11 s (ota3_ac at tt).
+
+The ota3_ac figures below are from `signoff sim signoff/ilosa.toml ota3_ac
+--corner CORNER --samples 0`, schematic, in degrees.
+
+==========  =======  =======  =======  =======  ======  =========
+Corner      INT3 φ1  INT3 φ2  INT4 φ1  INT4 φ2  pm_deg  cm_pm_deg
+==========  =======  =======  =======  =======  ======  =========
+tt          80.8     92.0     66.3     78.6     66.3    66.5
+slow_hot    91.1     100.5    67.1     81.6     67.1    68.6
+slow_cold   87.4     96.5     67.6     80.6     67.6    68.6
+fast_cold   71.0     88.1     65.1     76.9     65.1    64.2
+==========  =======  =======  =======  =======  ======  =========
+
+The ota2_ac figures below are from `signoff sim signoff/ilosa.toml ota2_ac
+--corner CORNER --samples 0`, schematic, in degrees. The deck that ota2_ac
+replaced read 104.1° and 88.4° at tt by voltage injection on a hand copy
+of INT2 with 80 fF of extra wire on each output; the new bench read by
+voltage injection alone gives 106.8° in φ1.
+
+==========  ==========  =======  =======  ======  =========
+Corner      dc_gain_db  φ1       φ2       pm_deg  cm_pm_deg
+==========  ==========  =======  =======  ======  =========
+tt          84.16       82.8     91.1     82.8    83.9
+slow_hot    84.56       93.6     102.7    93.6    85.2
+slow_cold   85.62       89.9     97.9     89.9    85.3
+fast_cold   83.40       74.1     84.7     74.1    82.2
+==========  ==========  =======  =======  ======  =========
+
+The ota1_ac figures below are from `signoff sim signoff/ilosa.toml ota1_ac
+--corner CORNER --samples 0`, with INT1 as its merged extraction. The
+block's own configuration, signoff/ilosa_ota1.toml, keeps the plain deck
+benches/ota1_ac.sp: the other cells of the loop (INT2, the bias block,
+ota3) have no layout, and a kind-analog row on a bench that holds them
+fails its plain item, so that deck holds ota1 at its rated 10 µA bias
+with INT1's devices and INT2's sampling capacitor written out. Its copy
+was brought back to the schematics in this build (one finger on each
+input and reference switch, Cf 18.151 µm, the CMFB capacitor 12.804 µm,
+six 25.767 µm Cs2 units on 30 and 60 µm switches). It keeps estimated
+wire loads (40 fF on each summing node, 50 fF on each output and on each
+Cs2 plate) in place of INT1's extracted tracks, which it does not hold. It still reads by voltage injection alone, which read
+5.6° high at tt against the combined reading in the macro's bench
+(section 2.43). Its columns below are from `signoff sim
+signoff/ilosa_ota1.toml ota1_ac --corner tt,slow_hot,slow_cold,fast_cold
+--samples 0`, ota1 extracted.
+
+==========  ==========  ===========  ==============  ================  ===================
+Corner      dc_gain_db  pm_deg       cm_pm_deg       pm_deg            cm_pm_deg
+                        (ilosa)      (ilosa)         (ilosa_ota1)      (ilosa_ota1)
+==========  ==========  ===========  ==============  ================  ===================
+tt          84.30       66.1         78.4            75.1              87.9
+slow_hot    84.45       69.2         79.4            74.5              88.7
+slow_cold   85.90       69.6         79.2            91.0              89.5
+fast_cold   83.60       64.2         77.3            75.0              87.1
+==========  ==========  ===========  ==============  ================  ===================
+
+The worst margin is in φ1 everywhere. The block deck gives 84.33, 84.58,
+85.75 and 83.61 dB at the four corners. Eight mismatch seeds at tt gave
+84.20 to 84.48 dB, 65.0 to 69.3° and 78.3 to 78.7° in signoff/ilosa.toml;
+the other corners were run without mismatch. The deck that ota1_ac
+replaced in the macro's configuration read 78.6° at tt. Read by voltage
+injection alone, the new bench gives 71.7° there, so 6.9° of the
+difference comes from the network as built with the bias block, and 5.6°
+from the reading (section 2.43). The old hand copy held INT2's Cs2 as ten
+19.89 µm units where INT2 samples x1 on six 25.767 µm units, multi-finger
+input switches where INT1 has one finger, an 18 µm Cf against 18.151 µm
+and the wire loads that INT1 lost when drawn.
+A scratch run with the four Miller units of the extracted INT1 cut to
+19.94 µm, as the planted fault ota1_cc_tenth draws them, read 19.8° at tt.

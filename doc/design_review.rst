@@ -330,22 +330,30 @@ covers it.
    * - R28
      - The opamps of INT3 and INT4 had no stability bench.
      - medium
-     - An ota3_ac bench in both integrators and both phases (not built
-       yet).
-     - Rows ota3_phase_margin and ota3_cm_phase_margin (pending).
+     - An ota3_ac bench in both integrators and both phases, with the
+       real bias block and x4's comparators as load (design notes
+       section 9).
+     - Rows ota3_phase_margin and ota3_cm_phase_margin, met at all four
+       corners on the schematic (65.1° and 64.2° worst, fast_cold).
    * - R29
      - Benches stood in for the circuit: an ideal bias in ota1_ac, a flash
        driven from 50 Ω, ota2 as the spare bias load of int1_settle.
      - medium
-     - The real bias, INT4 and the macro's loads (not built yet).
-     - The same rows, rerun.
+     - The real bias, INT4 and the macro's loads. ota1_ac now takes the
+       bias block and INT1's own network with INT2 as built (design notes
+       section 9); the flash and int1_settle are not rebuilt yet.
+     - The same rows, rerun: ota1_ac at all four corners in the macro's
+       configuration; the block's own configuration keeps a plain deck at
+       the rated 10 µA bias, its copy of INT1 brought back to the
+       schematics, because the other cells of the loop have no layout.
    * - R30
      - VCM sat 10 to 20 mV high under the switched load and INT1's output
        common mode 60 to 67 mV above it.
      - medium
      - VCM held within 10 mV and each output common mode within 20 mV
        (not built yet).
-     - cm_offset_mv, printed by every mod_dc run.
+     - Rows vcm_accuracy (mod_dc.vcm_error_mv) and cm_offset
+       (mod_dc.cm_offset_mv) at every mod_dc run, pending.
    * - R31
      - The pending reason of ilosa_int1:spec:int1_settling blamed the tool
        for behaviour that signoff documents.

@@ -717,7 +717,7 @@ def figures(table_path: Path, vin_fs: float, vdd: float, vddd: float, workdir: P
     volts = {name: (vdd if level == "vdd" else level) for name, level in SUPPLIES.items()}
     watts = measure.power(table, volts, first, stop)
 
-    # integrator outputs at the end of each phi2, and common mode at reset release
+    # integrator outputs and VCM at the end of each phi2, common mode at reset release
     ends = measure.rising_edges(table, vddd)
     ends = ends[(ends > first) & (ends <= stop)]
     differential, common, vcm = integrator_outputs(table, ends)
@@ -733,6 +733,7 @@ def figures(table_path: Path, vin_fs: float, vdd: float, vddd: float, workdir: P
         "peak_output_v":     float(np.max(np.abs(differential))),
         "cm_release_mv":     float(np.max(np.abs(release_common - release_vcm))) * 1e3,
         "cm_offset_mv":      float(np.max(np.abs(np.mean(common - vcm, axis=1)))) * 1e3,
+        "vcm_error_mv":      abs(float(np.mean(vcm)) - (REFP + REFN) / 2) * 1e3,
         "stray_decisions":   measure.stray_decisions(table, vddd, first, stop),
     }
 

@@ -29,31 +29,31 @@ VCM        = 1.65
 PEAK_AT    = 200                   # period of INT4's negative peak, inside the record
 
 
-def integrator_levels(t, excursion=None):
+def integrator_levels(t, excursion=None, offsets=(0.0, 0.0, 0.05, 0.0), vcm=VCM):
     """x1p to x4n and VCM with known figures.
 
     The differential outputs are 0.1, 0.2, 0.3 and 0.4 V, INT4 swings to
-    -0.6 V in period PEAK_AT, INT3's common mode sits 50 mV above VCM and
-    INT2's 300 mV below it until one period after reset release. excursion,
-    one value a period, replaces INT3's differential output.
+    -0.6 V in period PEAK_AT, the common modes sit offsets above vcm (INT3
+    50 mV by default) and INT2's 300 mV below it until one period after
+    reset release. excursion, one value a period, replaces INT3's
+    differential output.
     """
     period = np.floor(t / mod_dc.CLOCK_PERIOD).astype(int)
     differential = [np.full(len(t), 0.1), np.full(len(t), 0.2),
                     np.full(len(t), 0.3), np.where(period == PEAK_AT, -0.6, 0.4)]
     if excursion is not None:
         differential[2] = np.asarray(excursion)[np.minimum(period, len(excursion) - 1)]
-    common = [np.full(len(t), VCM),
-              np.where(t < mod_dc.RELEASE + mod_dc.CLOCK_PERIOD, VCM - 0.3, VCM),
-              np.full(len(t), VCM + 0.05), np.full(len(t), VCM)]
+    common = [np.full(len(t), vcm + offset) for offset in offsets]
+    common[1] = np.where(t < mod_dc.RELEASE + mod_dc.CLOCK_PERIOD, vcm - 0.3, common[1])
     levels = {}
     for k in range(4):
         levels[f"x{k + 1}p"] = common[k] + differential[k] / 2
         levels[f"x{k + 1}n"] = common[k] - differential[k] / 2
-    levels["vcm"] = np.full(len(t), VCM)
+    levels["vcm"] = np.full(len(t), vcm)
     return levels
 
 
-def write_table(path, bits, idd=IDD, undefined_until=0.0, excursion=None):
+def write_table(path, bits, idd=IDD, undefined_until=0.0, excursion=None, **levels):
     """wrdata layout with a single time column, as mod_dc asks ngspice for.
 
     y2t4 sits at half of VDDD until undefined_until, as a comparator output
@@ -66,7 +66,7 @@ def write_table(path, bits, idd=IDD, undefined_until=0.0, excursion=None):
     currents = {"i(vdda_src)": -idd, "i(vrefp_src)": -IREFP, "i(vrefn_src)": -IREFN}
     columns = [table["time"], table["clk"]] + [table[name] for name in measure.DECISIONS]
     columns += [np.full(length, value) for value in currents.values()]
-    columns += list(integrator_levels(table["time"], excursion).values())
+    columns += list(integrator_levels(table["time"], excursion, **levels).values())
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
@@ -93,6 +93,24 @@ def test_integrator_figures(tmp_path, ideal_record):
     values = mod_dc.figures(table, IDEAL_INPUT, VDD, VDDD, tmp_path)
     assert values["peak_output_v"] == pytest.approx(0.6, abs=1e-6)
     assert values["cm_release_mv"] == pytest.approx(300, abs=1e-3)
+    assert values["cm_offset_mv"] == pytest.approx(50, abs=1e-3)
+    assert values["vcm_error_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("offsets", [(-0.07, 0.0, 0.0, 0.03), (0.03, 0.0, 0.0, -0.07)])
+def test_largest_common_mode_offset_either_way(tmp_path, ideal_record, offsets):
+    table = tmp_path / "mod_dc.txt"
+    write_table(table, ideal_record, offsets=offsets, vcm=VCM + 0.012)
+    values = mod_dc.figures(table, IDEAL_INPUT, VDD, VDDD, tmp_path)
+    assert values["cm_offset_mv"] == pytest.approx(70, abs=1e-3)
+    assert values["vcm_error_mv"] == pytest.approx(12, abs=1e-3)
+
+
+def test_vcm_below_the_reference_midpoint(tmp_path, ideal_record):
+    table = tmp_path / "mod_dc.txt"
+    write_table(table, ideal_record, vcm=VCM - 0.025)
+    values = mod_dc.figures(table, IDEAL_INPUT, VDD, VDDD, tmp_path)
+    assert values["vcm_error_mv"] == pytest.approx(25, abs=1e-3)
     assert values["cm_offset_mv"] == pytest.approx(50, abs=1e-3)
 
 

@@ -31,7 +31,7 @@ def restart_figures(tmp_path_factory):
     # command's own log decides whether the run itself went through
     figures = {}
     for bench, (out, process) in runs.items():
-        output, _ = process.communicate(timeout=3600)
+        output, _ = process.communicate(timeout=5400)
         logs = list(out.glob(f"spec/{bench}/**/command.log"))
         found = re.findall(r"^(\w+) = (\S+)$", logs[0].read_text(), re.MULTILINE) if logs else []
         values = {name: float(value) for name, value in found}

@@ -37,8 +37,14 @@ CI run of commit f8d0306, whose macro runs take the clock written out
 period by period (design notes section 2.42), ended SIGNOFF PASS on
 ilosa_ota1, SIGNOFF OPEN on ilosa_int1 and SIGNOFF FAIL on ilosa only
 because residual_every_corner, still on the pending list, was met; that
-row has left the list since, and the CI run of the commit that removed it
-was not made.
+row has left the list since. The clean-clone CI run of commit f9f28d9,
+made while other simulations shared the machine, took 146 minutes. It
+ended SIGNOFF PASS on ilosa_ota1 and SIGNOFF OPEN on ilosa_int1, but one
+test failed (the restart bench at the first build's step settings ran past
+its 40-minute limit) and ilosa ended SIGNOFF FAIL, because the mod_dc runs
+at slow_cold and ±0.5 FS ran past their 126 minutes and int1_settle at
+slow_cold past its 30. The other ten mod_dc runs matched those of commit
+f8d0306. The restart benches have 80 minutes since.
 
 ## 2. Results
 
@@ -48,11 +54,13 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 
 | Row | Limit | Figure | Run and view |
 |---|---|---|---|
-| ota1_dc_gain | ≥ 72 dB | 83.6 to 85.8 dB | ota1_ac, 4 corners, 8 seeds at each, ota1 extracted |
-| ota1_phase_margin | ≥ 60° | 77.7° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
-| ota1_cm_phase_margin | ≥ 45° | 87.1° worst (fast_cold) | ota1_ac, 4 corners and seeds, ota1 extracted |
-| ota2_phase_margin | ≥ 60° | 98.2° worst (fast_cold) | ota2_ac, 4 corners, worse of φ1 (INT3 as load) and φ2, schematic |
-| ota2_cm_phase_margin | ≥ 45° | 86.8° worst (fast_cold) | ota2_ac, 4 corners, schematic |
+| ota1_dc_gain | ≥ 72 dB | 83.60 to 85.90 dB; 84.20 to 84.48 dB over 8 seeds at tt | ota1_ac in INT1's own network, INT1 extracted, 4 corners without mismatch (signoff sim, design notes section 9) |
+| ota1_phase_margin | ≥ 60° | 64.2° worst (fast_cold, φ1) | ota1_ac, as above |
+| ota1_cm_phase_margin | ≥ 45° | 77.3° worst (fast_cold) | ota1_ac, as above |
+| ota2_phase_margin | ≥ 60° | 74.1° worst (fast_cold, φ1) | ota2_ac in INT2's own network with INT3 and cmp1 as load, 4 corners, schematic (signoff sim, design notes section 9) |
+| ota2_cm_phase_margin | ≥ 45° | 82.2° worst (fast_cold) | ota2_ac, as above |
+| ota3_phase_margin | ≥ 60° | 65.1° worst (fast_cold, INT4 in φ1) | ota3_ac, INT3 and INT4 in both phases, 4 corners, schematic (signoff sim, design notes section 9) |
+| ota3_cm_phase_margin | ≥ 45° | 64.2° worst (fast_cold, INT4 in φ1) | ota3_ac, as above |
 | int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.87% and 0.54% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
 | int3_settling (project) | ≤ 0.2% | 0.021% (slow_hot), 0.082% (slow_cold) | int3_settle, schematic |
 | flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
