@@ -888,6 +888,41 @@ and 0.0815% before. int1_settle still runs without it, and its figures in
 this build carry the fault until the bench is rebuilt with its long-φ2
 reference (R26).
 
+2.47 VCM pulled off the midpoint by its switched load
+-----------------------------------------------------
+
+The four 12.5 kΩ rppd units of ilosa_vcm give a Thevenin resistance of
+12.5 kΩ, and the integrators' switched capacitors draw a small net
+current from VCM each period. In the reference runs of section 6.6 VCM
+sat 14.7 mV (tt) and 9.9 mV (fast_cold) above the midpoint of VREFP and
+VREFN, and 19.8 mV at slow_cold in the CI run of commit f9f28d9, against
+the 10 mV of row vcm_accuracy. An operating point of the divider alone
+sits within 0.4 µV of 1.65 V at tt, slow_cold and fast_cold, so the error
+is the load. 72-period macro runs at 0.3141 FS (scratch copy of the mod_dc
+command, means over the last 32 period ends) put that load at about 1 µA
+at tt and 2.3 µA at slow_cold. Each unit is now six times as wide (2.1 kΩ,
+120 µA from the references, about 0.1 mW more), and the same runs read
+VCM 3.0 mV (tt, 3.1 kΩ units), 5.4 mV (slow_cold) and 2.0 mV below the
+midpoint (fast_cold, 3.1 kΩ units). The start-up pull of ilosa_vcmstart
+stays, since reset still needs the output common modes settled early.
+
+2.48 Output common mode through the period
+------------------------------------------
+
+Row cm_offset reads each integrator's output common mode at the end of φ2
+of every period. Within a period the common modes move far more than the
+row allows: in the 72-period tt run of section 2.47, INT1's common mode
+falls from +60 mV at the end of φ2 to −99 mV at the end of φ1, while INT2
+samples x1, and climbs back through φ2, and INT4's drops by up to 0.24 V
+just after the flash strobe at fast_cold and drifts down again through
+φ2. The time averages over the last 32 periods are −27 mV (INT1), +13,
++10 and −2 mV at tt, and −30, +9, +3 and −15 mV at fast_cold, against
++64, +14, −11 and −21 mV (tt) and +81, +5, −23 and −52 mV (fast_cold) at
+the ends of φ2. Doubling the steered part of ota3's tail (5 to 10 of 38
+units) moved INT4's end-of-φ2 figure at fast_cold from −51.5 to −51.8 mV,
+so a faster common-mode loop alone does not bring it in, and the change
+was not kept. The row stays pending with these figures.
+
 3. Departures from the architecture
 ===================================
 

@@ -15,7 +15,7 @@ T {----------------------------------------
 Divider
 ----------------------------------------} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
-w=1u
+w=6u
 l=48u
 model=rppd
 body=VSS
@@ -25,9 +25,10 @@ m=1
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=DP}
-T {12.5 kOhm unit, 20 uA at 1 V} 40 40 0 0 0.15 0.15 {}
+T {2.1 kOhm unit, 120 uA at 1 V. The switched load draws about 2 uA net
+at slow_cold, which moved VCM by 8 mV with 3.1 kOhm units} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2
-w=1u
+w=6u
 l=48u
 model=rppd
 body=VSS
@@ -39,7 +40,7 @@ C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=VCM}
 T {matched to R1} 340 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3
-w=1u
+w=6u
 l=48u
 model=rppd
 body=VSS
@@ -51,7 +52,7 @@ C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=DN}
 T {matched to R1} 640 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=R4
-w=1u
+w=6u
 l=48u
 model=rppd
 body=VSS

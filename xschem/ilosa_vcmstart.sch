@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================\nilosa_vcmstart.sch  Low-impedance VCM divider during reset\n============================================================} -400 -250 0 0 0.3 0.3 {}
-T {At power-up every integrator pulls its sampling capacitors' top plates\nfrom VCM each period, which loads the 12.5 kOhm divider of ilosa_vcm\nlike 3.5 kOhm and holds VCM and the output common modes low for tens\nof periods. This divider drives VCM from 250 Ohm while RST is asserted.} -400 -150 0 0 0.2 0.2 {}
+T {At power-up every integrator pulls its sampling capacitors' top plates\nfrom VCM each period, which loads the divider of ilosa_vcm\nlike 3.5 kOhm and holds VCM and the output common modes low for tens\nof periods. This divider drives VCM from 250 Ohm while RST is asserted.} -400 -150 0 0 0.2 0.2 {}
 C {iopin.sym} -300 150 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -300 190 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 230 0 0 {name=p3 lab=VREFP}
