@@ -923,6 +923,17 @@ units) moved INT4's end-of-φ2 figure at fast_cold from −51.5 to −51.8 mV,
 so a faster common-mode loop alone does not bring it in, and the change
 was not kept. The row stays pending with these figures.
 
+2.49 No φ2 operating point from a cold start
+--------------------------------------------
+
+With the steered part of ota3's tail doubled (the trial of section 2.48),
+ota3_ac at fast_cold found no φ2 operating point: gmin and source stepping
+failed and the transient start stopped on the bias block's start-up node.
+The φ1 point had converged. Each bench of scripts/loop_gain.py now starts
+its φ2 search from the φ1 point, and the trial then ran through (65.09°,
+CM 46.08° at fast_cold). On the circuit as built the margins did not move
+(ota3_ac at fast_cold, 65.09° and CM 64.20° before and after).
+
 3. Departures from the architecture
 ===================================
 

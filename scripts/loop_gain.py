@@ -623,7 +623,7 @@ def stepped(log: str) -> bool:
 
 
 def settled_point(bench: Bench, cells: dict, copies: dict, header: str, netlist: str,
-                  phase: int, stem: str, workdir: Path) -> dict:
+                  phase: int, stem: str, workdir: Path, guess: dict = None) -> dict:
     """An operating point that Newton reached without stepping.
 
     After gmin stepping ngspice left 10 to 60 nS from every node to ground
@@ -631,7 +631,6 @@ def settled_point(bench: Bench, cells: dict, copies: dict, header: str, netlist:
     tenths of a volt. Each run therefore starts again from the point of the
     one before, until a run needs no stepping.
     """
-    guess = None
     for attempt in range(ATTEMPTS):
         path = workdir / f"{stem}_start{attempt}.sp"
         path.write_text(deck(bench, cells, copies, header, netlist, phase, stem, guess))
@@ -653,9 +652,12 @@ def figures(bench: Bench, workdir: Path, header: str, netlist: str) -> dict:
         words = [base, name if tagged else "", f"phi{phase}" if phase else "", unit]
         return "_".join(word for word in words if word)
 
+    # phi2 starts from the phi1 point, since a cold start of phi2 found no
+    # operating point at fast_cold with a larger steered tail in ota3
+    guess = None
     for phase in (1, 2):
         stem = f"{bench.name}_phi{phase}"
-        guess = settled_point(bench, cells, copies, header, netlist, phase, stem, workdir)
+        guess = settled_point(bench, cells, copies, header, netlist, phase, stem, workdir, guess)
         sweep = workdir / f"{stem}.sp"
         sweep.write_text(deck(bench, cells, copies, header, netlist, phase, stem, guess, True))
         if stepped(run_ngspice(sweep)):
