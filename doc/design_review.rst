@@ -350,10 +350,13 @@ covers it.
      - VCM sat 10 to 20 mV high under the switched load and INT1's output
        common mode 60 to 67 mV above it.
      - medium
-     - VCM held within 10 mV and each output common mode within 20 mV
-       (not built yet).
-     - Rows vcm_accuracy (mod_dc.vcm_error_mv) and cm_offset
-       (mod_dc.cm_offset_mv) at every mod_dc run, pending.
+     - VCM divider units six times as wide, 2.1 kΩ (design notes
+       section 2.47). The output common modes swing by 0.1 to 0.25 V
+       within each period and are not yet within 20 mV at the end of φ2
+       (section 2.48).
+     - Rows vcm_accuracy (mod_dc.vcm_error_mv, 2.0 to 5.4 mV in 72-period
+       runs) and cm_offset (mod_dc.cm_offset_mv, pending) at every mod_dc
+       run.
    * - R31
      - The pending reason of ilosa_int1:spec:int1_settling blamed the tool
        for behaviour that signoff documents.
