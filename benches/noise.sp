@@ -17,16 +17,17 @@ vdda  VDDAS 0 {vdd}
 rdda  VDDAS VDDA 0.5
 cdda  VDDA  0 2n
 
-* Reference and input drivers lie outside the macro, so their resistors are
-* noiseless.
+* The pin resistors are noisy. Each switch and its source resistance make
+* the kT/C of the capacitor they sample, so a noiseless source would leave
+* part of it out.
 vrefp REFPS 0 2.15
-rrefp REFPS REFP 50 noisy=0
+rrefp REFPS REFP 50
 vrefn REFNS 0 1.15
-rrefn REFNS REFN 50 noisy=0
+rrefn REFNS REFN 50
 vinp  INPS  0 1.65 ac 1
-rinp  INPS  INP 50 noisy=0
+rinp  INPS  INP 50
 vinn  INNS  0 1.65
-rinn  INNS  INN 50 noisy=0
+rinn  INNS  INN 50
 
 xvcm  REFP REFN 0 VCM ilosa_vcm
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
@@ -175,35 +176,36 @@ set rppd_noise_ratio = $&rppd_noise_ratio
 * over 0 to fs/2, so 1/OSR of it falls in band. The limit of 10 GHz lies
 * 30 times above the fastest switch pole; INT2 and INT3 are read at the
 * capacitor terminals, where the series resistor noise adds under 1% there.
+* Each analysis keeps every device's share in its rawfile, and
+* scripts/noise_budget.py splits the total between the opamps and the rest.
+set filetype = ascii
+listing e > listing.txt
 reset
-noise v(N1) vinp dec 20 1e5 1e10
-let s1_phi2 = onoise_total^2
-set s1_phi2 = $&s1_phi2
-noise v(N2) vinp dec 20 1e5 1e10
-let s2_phi2 = onoise_total^2
-set s2_phi2 = $&s2_phi2
-noise v(N3) vinp dec 20 1e5 1e10
-let s3_phi2 = onoise_total^2
-set s3_phi2 = $&s3_phi2
+noise v(N1) vinp dec 20 1e5 1e10 1
+write noise_n1_phi2.raw
+noise v(N2) vinp dec 20 1e5 1e10 1
+write noise_n2_phi2.raw
+noise v(N3) vinp dec 20 1e5 1e10 1
+write noise_n3_phi2.raw
 
 alterparam ph2 = 0
 reset
-noise v(N1) vinp dec 20 1e5 1e10
+noise v(N1) vinp dec 20 1e5 1e10 1
+write noise_n1_phi1.raw
 let s1_phi1 = onoise_total^2
 set s1_phi1 = $&s1_phi1
-noise v(N2) vinp dec 20 1e5 1e10
-let s2_phi1 = onoise_total^2
-set s2_phi1 = $&s2_phi1
-noise v(N3) vinp dec 20 1e5 1e10
-let s3_phi1 = onoise_total^2
-set s3_phi1 = $&s3_phi1
+noise v(N2) vinp dec 20 1e5 1e10 1
+write noise_n2_phi1.raw
+noise v(N3) vinp dec 20 1e5 1e10 1
+write noise_n3_phi1.raw
 
 * ----------------------------------------------------------------------------
-* Input referral and budget
+* kT/C as budgeted
 * ----------------------------------------------------------------------------
-* INT2 is referred through 1/a1^2 = 25 (Ci1/Cs1 units) with first-order
-* shaping, INT3 through 1/(a1*a2*Cx2/Ci3) = 16 with second-order shaping.
-* The weights are the in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
+* Both phases, from this run's capacitors and kT. INT2 is referred through
+* 1/a1^2 = 25 (Ci1/Cs1 units) with first-order shaping, INT3 through
+* 1/(a1*a2*Cx2/Ci3) = 16 with second-order shaping. The weights are the
+* in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
 let fs    = 6.4e6
 let osr   = 16
 let fband = fs/(2*osr)
@@ -215,11 +217,6 @@ let cb2   = $cb2
 let ci3   = $ci3
 let cin3  = $cin3
 let s1_phi1 = $s1_phi1
-let s2_phi1 = $s2_phi1
-let s3_phi1 = $s3_phi1
-let s1_phi2 = $s1_phi2
-let s2_phi2 = $s2_phi2
-let s3_phi2 = $s3_phi2
 let rppd_noise_ratio = $rppd_noise_ratio
 let x  = 2*pi*fband/fs
 let w1 = 2 - 2*sin(x)/x
@@ -227,49 +224,22 @@ let w2 = 6 - 8*sin(x)/x + sin(2*x)/x
 let g2 = 25*w1
 let g3 = 16^2*w2
 
-let v1 = (s1_phi1 + s1_phi2)/osr
-let v2 = g2*(s2_phi1 + s2_phi2)/osr
-let v3 = g3*(s3_phi1 + s3_phi2)/osr
-let vn = v1 + v2 + v3
-
-* kT/C as budgeted, both phases, from this run's capacitors and kT
 let k1 = 4*kt/(cs1*osr)
 let k2 = g2*4*kt*(cs2 + cb2)/(cs2^2*osr)
 let k3 = g3*4*kt*cin3/(ci3^2*osr)
 let ktc = k1 + k2 + k3
 
-* Opamp noise is what each phase samples above its own kT/C share, which
-* is half of the two-phase figure. INT1 in phi1 holds no opamp in its
-* sampling path, and INT2 in phi1 samples ota1 at x1.
-let e1_phi2 = s1_phi2/osr - k1/2
-let e2_phi1 = g2*s2_phi1/osr - k2/2
-let e2_phi2 = g2*s2_phi2/osr - k2/2
-let e3_phi1 = g3*s3_phi1/osr - k3/2
-let e3_phi2 = g3*s3_phi2/osr - k3/2
-let ota1     = e1_phi2*(e1_phi2 gt 0) + e2_phi1*(e2_phi1 gt 0)
-let ota2_int2 = e2_phi2*(e2_phi2 gt 0) + e3_phi1*(e3_phi1 gt 0)
-let ota3_int3 = e3_phi2*(e3_phi2 gt 0)
-let opamp = ota1 + ota2_int2 + ota3_int3
-let vn = ktc + opamp
-let vsim = (s1_phi1 + s1_phi2 + g2*(s2_phi1 + s2_phi2) + g3*(s3_phi1 + s3_phi2))/osr
-
-let vn_in_uv     = 1e6*sqrt(vn)
-let ktc_uv       = 1e6*sqrt(ktc)
-let opamp_uv     = 1e6*sqrt(opamp)
-let ota1_uv      = 1e6*sqrt(ota1)
-let ota2_int2_uv = 1e6*sqrt(ota2_int2)
-let ota3_int3_uv = 1e6*sqrt(ota3_int3)
-let vn_sim_uv    = 1e6*sqrt(vsim)
+let ktc_uv      = 1e6*sqrt(ktc)
+let ktc_int1_uv = 1e6*sqrt(k1)
+let ktc_int2_uv = 1e6*sqrt(k2)
+let ktc_int3_uv = 1e6*sqrt(k3)
 let int1_phi1_ktc_ratio = s1_phi1/(2*kt/cs1)
-let temp_c       = kt/kb - 273.15
-let cs1_pf       = cs1*1e12
-echo "vn_in_uv = $&vn_in_uv"
+let temp_c      = kt/kb - 273.15
+let cs1_pf      = cs1*1e12
 echo "ktc_uv = $&ktc_uv"
-echo "opamp_uv = $&opamp_uv"
-echo "ota1_uv = $&ota1_uv"
-echo "ota2_int2_uv = $&ota2_int2_uv"
-echo "ota3_int3_uv = $&ota3_int3_uv"
-echo "vn_sim_uv = $&vn_sim_uv"
+echo "ktc_int1_uv = $&ktc_int1_uv"
+echo "ktc_int2_uv = $&ktc_int2_uv"
+echo "ktc_int3_uv = $&ktc_int3_uv"
 echo "int1_phi1_ktc_ratio = $&int1_phi1_ktc_ratio"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 echo "temp_c = $&temp_c"
