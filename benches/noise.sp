@@ -17,17 +17,21 @@ vdda  VDDAS 0 {vdd}
 rdda  VDDAS VDDA 0.5
 cdda  VDDA  0 2n
 
-* The pin resistors are noisy. Each switch and its source resistance make
-* the kT/C of the capacitor they sample, so a noiseless source would leave
-* part of it out.
+* The pins are driven as in the whole-macro testbench, and their resistors
+* are noisy. Each switch and its source resistance make the kT/C of the
+* capacitor they sample, so a noiseless source would leave part of it out.
 vrefp REFPS 0 2.15
-rrefp REFPS REFP 50
+rrefp REFPS REFP 1
+crefp REFP  0 1n
 vrefn REFNS 0 1.15
-rrefn REFNS REFN 50
+rrefn REFNS REFN 1
+crefn REFN  0 1n
 vinp  INPS  0 1.65 ac 1
 rinp  INPS  INP 50
+cinp  INP   0 10p
 vinn  INNS  0 1.65
 rinn  INNS  INN 50
+cinn  INN   0 10p
 
 xvcm  REFP REFN 0 VCM ilosa_vcm
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
@@ -99,14 +103,14 @@ xdc3 VCM X3P X3N xint3.sump xint3.sumn xint3.cmfb xint3.cmref dcpath
 * ----------------------------------------------------------------------------
 * Each is the noise charge left on the sampling capacitors when the phase
 * ends, as a differential voltage at its integrator's input. INT1: across
-* Cs1. INT2: Cs2 plus Cb2 (3 of 6 units) referred to x1. INT3: its 125 + 47
+* Cs1. INT2: its two halves of Cs2 referred to x1. INT3: its 125 + 47
 * + 56 input units and Cg referred to Ci3 (150 units), so in units of x3.
 * Cs1 is read at its plate nets, which the extracted INT1 keeps by label.
 * The 55 mohm series resistor of cap_cmim adds its own noise there, about
 * 0.3% of Cs1's kT/C up to the 10 GHz limit.
 bn1 N1 0 v = v(xint1.topp) - v(xint1.bsp) - v(xint1.topn) + v(xint1.bsn)
-bn2 N2 0 v = v(xint2.topp) - v(xint2.bsp) + 0.5*(v(xint2.topp) - v(xint2.bbp))
-+ - v(xint2.topn) + v(xint2.bsn) - 0.5*(v(xint2.topn) - v(xint2.bbn))
+bn2 N2 0 v = 0.5*(2*v(xint2.topp) - v(xint2.bsp) - v(xint2.bbp))
++ - 0.5*(2*v(xint2.topn) - v(xint2.bsn) - v(xint2.bbn))
 bn3p N3P 0 v = (125*(v(xint3.topp) - v(xint3.bxp)) + 47*(v(xint3.topp) - v(xint3.byp))
 + + 8*(7*v(xint3.topp) - v(xint3.bd0p) - v(xint3.bd1p) - v(xint3.bd2p) - v(xint3.bd3p)
 + - v(xint3.bd4p) - v(xint3.bd5p) - v(xint3.bd6p)) + rg3*(v(xint3.topp) - v(xint3.bgp)))/150
@@ -147,14 +151,12 @@ let cu2  = -imag(i(vcu2))/w
 let cu3  = -imag(i(vcu3))/w
 let cg3  = -imag(i(vcg3))/w
 let cs2  = 6*cu2
-let cb2  = 3*cu2
 let ci3  = 150*cu3
 let cin3 = 228*cu3 + cg3
 let ratio_g3 = cg3/cu3
 alterparam rg3 = $&ratio_g3
 set cs1 = $&cs1
 set cs2 = $&cs2
-set cb2 = $&cb2
 set ci3 = $&ci3
 set cin3 = $&cin3
 
@@ -213,7 +215,6 @@ let kb    = 1.380649e-23
 let kt    = $kt
 let cs1   = $cs1
 let cs2   = $cs2
-let cb2   = $cb2
 let ci3   = $ci3
 let cin3  = $cin3
 let s1_phi1 = $s1_phi1
@@ -225,7 +226,7 @@ let g2 = 25*w1
 let g3 = 16^2*w2
 
 let k1 = 4*kt/(cs1*osr)
-let k2 = g2*4*kt*(cs2 + cb2)/(cs2^2*osr)
+let k2 = g2*4*kt/(cs2*osr)
 let k3 = g3*4*kt*cin3/(ci3^2*osr)
 let ktc = k1 + k2 + k3
 

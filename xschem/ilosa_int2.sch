@@ -94,43 +94,49 @@ C {lab_pin.sym} 320 1630 0 0 {name=l80 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 320 1600 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {in the settling path, Ron*C below 1 ns} 340 1640 0 0 0.15 0.15 {}
 T {----------------------------------------
-Side P: x1 sampling capacitor
+Side P: input half of Cs2
 ----------------------------------------} 0 1880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CSP[5:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CSP[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l82 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2030 0 0 {name=l83 sig_type=std_logic lab=BSP}
-T {Cs2 six 1 pF units, noise sized} 40 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MINSP l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cs2 input half, three 1 pF units; six sample x1, so kT/C sets 6 pF} 40 2040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MINSP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 0 {name=l102 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 580 2200 0 0 {name=l103 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 620 2230 0 0 {name=l104 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 2200 0 0 {name=l105 sig_type=std_logic lab=VSS}
 T {input sampling, Ron*C about 1 ns} 640 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MIPSP l=0.45u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MIPSP l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2230 0 0 {name=l106 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 880 2200 0 0 {name=l107 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 2170 0 0 {name=l108 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 920 2200 0 0 {name=l109 sig_type=std_logic lab=VDDA}
 T {twice the NMOS for a flat Ron} 940 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2200 0 0 {name=MCWSP l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2200 0 0 {name=MCWSP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2170 0 0 {name=l110 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 1180 2200 0 0 {name=l111 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 1220 2230 0 0 {name=l112 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 2200 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {plate to VCM in phi2} 1240 2240 0 0 0.15 0.15 {}
 T {----------------------------------------
-Side P: DAC capacitor
+Side P: reference half of Cs2
 ----------------------------------------} 0 2480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CBP[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2570 0 0 {name=l114 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2630 0 0 {name=l115 sig_type=std_logic lab=BBP}
-T {Cb2 three 1 pF units} 40 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2600 0 0 {name=MCVBP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cs2 reference half, three 1 pF units: x1 in phi1, VREFP or VREFN in phi2} 40 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2600 0 0 {name=MINBP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l124 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 1480 2600 0 0 {name=l125 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 1520 2630 0 0 {name=l126 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1520 2630 0 0 {name=l126 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1520 2600 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {plate to VCM in phi1} 1540 2640 0 0 0.15 0.15 {}
+T {x1 sampling, as MINSP} 1540 2640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MIPBP l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2630 0 0 {name=l400 sig_type=std_logic lab=BBP}
+C {lab_pin.sym} 880 2600 0 0 {name=l401 sig_type=std_logic lab=P1DB}
+C {lab_pin.sym} 920 2570 0 0 {name=l402 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 920 2600 0 0 {name=l403 sig_type=std_logic lab=VDDA}
+T {as MIPSP} 940 2640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MRFBP l=0.45u w=45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 2630 0 0 {name=l128 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 1780 2600 0 0 {name=l129 sig_type=std_logic lab=YPB}
@@ -219,43 +225,49 @@ C {lab_pin.sym} 320 4430 0 0 {name=l222 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 320 4400 0 0 {name=l223 sig_type=std_logic lab=VSS}
 T {in the settling path, Ron*C below 1 ns} 340 4440 0 0 0.15 0.15 {}
 T {----------------------------------------
-Side N: x1 sampling capacitor
+Side N: input half of Cs2
 ----------------------------------------} 0 4680 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CSN[5:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CSN[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4770 0 0 {name=l224 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 4830 0 0 {name=l225 sig_type=std_logic lab=BSN}
-T {Cs2 six 1 pF units, noise sized} 40 4840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 5000 0 0 {name=MINSN l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cs2 input half, three 1 pF units; six sample x1, so kT/C sets 6 pF} 40 4840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 5000 0 0 {name=MINSN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4970 0 0 {name=l244 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 580 5000 0 0 {name=l245 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 620 5030 0 0 {name=l246 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 5000 0 0 {name=l247 sig_type=std_logic lab=VSS}
 T {input sampling, Ron*C about 1 ns} 640 5040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 5000 0 0 {name=MIPSN l=0.45u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 5000 0 0 {name=MIPSN l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 5030 0 0 {name=l248 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 880 5000 0 0 {name=l249 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 4970 0 0 {name=l250 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 5000 0 0 {name=l251 sig_type=std_logic lab=VDDA}
 T {twice the NMOS for a flat Ron} 940 5040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5000 0 0 {name=MCWSN l=0.45u w=30u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5000 0 0 {name=MCWSN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 4970 0 0 {name=l252 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 1180 5000 0 0 {name=l253 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 1220 5030 0 0 {name=l254 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1220 5000 0 0 {name=l255 sig_type=std_logic lab=VSS}
 T {plate to VCM in phi2} 1240 5040 0 0 0.15 0.15 {}
 T {----------------------------------------
-Side N: DAC capacitor
+Side N: reference half of Cs2
 ----------------------------------------} 0 5280 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CBN[2:0] model=cap_cmim w=25.767u l=25.767u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5370 0 0 {name=l256 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 5430 0 0 {name=l257 sig_type=std_logic lab=BBN}
-T {Cb2 three 1 pF units} 40 5440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MCVBN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Cs2 reference half, three 1 pF units: x1 in phi1, VREFP or VREFN in phi2} 40 5440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MINBN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5370 0 0 {name=l266 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1480 5400 0 0 {name=l267 sig_type=std_logic lab=P1D}
-C {lab_pin.sym} 1520 5430 0 0 {name=l268 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1520 5430 0 0 {name=l268 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1520 5400 0 0 {name=l269 sig_type=std_logic lab=VSS}
-T {plate to VCM in phi1} 1540 5440 0 0 0.15 0.15 {}
+T {x1 sampling, as MINSN} 1540 5440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 5400 0 0 {name=MIPBN l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 5430 0 0 {name=l410 sig_type=std_logic lab=BBN}
+C {lab_pin.sym} 880 5400 0 0 {name=l411 sig_type=std_logic lab=P1DB}
+C {lab_pin.sym} 920 5370 0 0 {name=l412 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 920 5400 0 0 {name=l413 sig_type=std_logic lab=VDDA}
+T {as MIPSN} 940 5440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 5400 0 0 {name=MRFBN l=0.45u w=45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 5430 0 0 {name=l270 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1780 5400 0 0 {name=l271 sig_type=std_logic lab=YNB}
