@@ -31,13 +31,13 @@ C {lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 320 170 0 0 {name=l7 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 320 200 0 0 {name=l8 sig_type=std_logic lab=VDDA}
 T {unit copy for the NMOS reference} 340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MNR l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l9 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 580 200 0 0 {name=l10 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 620 230 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {unit NMOS diode, long for load matching} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {unit NMOS diode, at the loads' current density} 640 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MCS l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l13 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 880 200 0 0 {name=l14 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 920 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 880 600 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 570 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 600 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {matched to M1} 940 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=2u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=4u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {load, 19 units, long for gain} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=2u w=190u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load, 19 units; L = 4 um at the same area halves gm3 and its noise} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=4u w=95u ng=19 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 600 0 0 {name=l42 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1520 630 0 0 {name=l43 sig_type=std_logic lab=VSS}
