@@ -8,15 +8,21 @@
 .param tclk  = 156.25n
 .param tedge = 1n
 .param tclk0 = 5n
-.param nrst  = 6
+.param nrst  = 12
 .param nwarm = 4
+.param nhold = 6
+.param hold  = 0
 .param nstep = {nrst + nwarm}
 .param tstep = {tclk0 + nstep*tclk}
+.param thold = {tstep + tclk/2 + tedge + 1n}
 .param vinstep = -1
 .csparam tstep = {tstep}
 .csparam tsearch = {tstep + 20n}
 .csparam tstop = {tstep + 1.5*tclk + 10n}
 .csparam tperiod = {tclk}
+.csparam tcm = {tstep - tclk}
+.csparam trelease = {thold + nhold*tclk}
+.csparam tstop_hold = {thold + nhold*tclk + tclk/2 + 10n}
 
 * ----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -33,23 +39,31 @@ rrefp REFPS REFP 50
 vrefn REFNS 0 1.15
 rrefn REFNS REFN 50
 xvcm  REFP REFN 0 VCM ilosa_vcm
+* The run starts from 0 V with uic, and the divider alone would take
+* microseconds to charge the VCM decap, so the macro's start-up pull is
+* placed as in the macro.
+xvcmstart VDDA 0 REFP REFN RST RSTB VCM ilosa_vcmstart
 
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
 
-* Stage-2 opamps as the loads of IB3 and IB4. They idle with their inputs
-* at VCM and their common-mode input at its own reference, so only the
-* bias currents and the shared mirror matter here.
-xota3 VDDA 0 IB3 VCM VCM X3P X3N CMR3 CMR3 ilosa_ota2
+* Stage-2 opamps as the loads of IB3 and IB4, as in the macro. They idle
+* with their inputs at VCM and their common-mode input at its own
+* reference, so only the bias currents and the shared mirror matter here.
+xota3 VDDA 0 IB3 VCM VCM X3P X3N CMR3 CMR3 ilosa_ota3
 xci3p X3P VCM cap_cmim w=56.6u l=56.6u
 xci3n X3N VCM cap_cmim w=56.6u l=56.6u
-xota4 VDDA 0 IB4 VCM VCM X4P X4N CMR4 CMR4 ilosa_ota2
+xota4 VDDA 0 IB4 VCM VCM X4P X4N CMR4 CMR4 ilosa_ota3
 xci4p X4P VCM cap_cmim w=28.3u l=28.3u
 xci4n X4N VCM cap_cmim w=28.3u l=28.3u
 
 * ----------------------------------------------------------------------------
 * Clock, reset and phases
 * ----------------------------------------------------------------------------
-vclk  CLKS  0 pulse(0 {vddd} {tclk0} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+* With hold = 1 the clock stays low from the measured phi2 for nhold more
+* periods, so phi2 lasts about 1 us and x1 reaches its final value. The
+* hold starts and ends while the pulse is low, so the edges are the pulse's.
+vclk  CLKP  0 pulse(0 {vddd} {tclk0} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+bclk  CLKS  0 v = (hold > 0.5 && time > thold && time < thold + nhold*tclk) ? 0 : v(CLKP)
 rclk  CLKS  CLK 50
 vrstn RSTNS 0 pwl(0 0 {tclk0 + nrst*tclk + 20n} 0 {tclk0 + nrst*tclk + 20n + tedge} {vddd})
 rrstn RSTNS RST_N 50
@@ -100,8 +114,37 @@ xload VDDA 0 IB2 VCM X1P X1N REFP REFN P1 P1D P1DB P2 P2B P2D
 + v(xdut.CMFB)=0.82 v(xload.CMFB)=0.82
 
 .control
-save v(X1P) v(X1N) v(P1) v(P2) v(xload.BSP) v(xload.TOPP) v(xload.BSN) v(xload.TOPN)
+save v(X1P) v(X1N) v(P1) v(P2) v(VCM) v(xload.BSP) v(xload.TOPP) v(xload.BSN) v(xload.TOPN)
+
+* ----------------------------------------------------------------------------
+* Reference, the same step with phi2 held
+* ----------------------------------------------------------------------------
+* x1 is read 1 ns before P2 falls at the end of the held phase.
+alterparam hold = 1
+reset
+tran 0.05n $&tstop_hold uic
+let x1 = v(X1P) - v(X1N)
+let vmid = 0.5*vecmax(v(P2))
+meas tran t_hold_fall when v(P2) = vmid fall = 1 td = $&trelease
+let t_hold_end = t_hold_fall - 1n
+meas tran x1_hold find x1 at = $&t_hold_end
+set x1_ref = $&x1_hold
+
+* ----------------------------------------------------------------------------
+* Measured run
+* ----------------------------------------------------------------------------
+* Output common mode of INT1 against VCM one period before the step, and
+* its drift over that period, show that reset and warm-up were long enough.
+alterparam hold = 0
+reset
 tran 0.05n $&tstop uic
+let cm1 = (v(X1P) + v(X1N))/2 - v(VCM)
+meas tran cm_start find cm1 at = $&tstep
+meas tran cm_before find cm1 at = $&tcm
+let cm_offset_mv = 1e3*cm_start
+let cm_drift_mv = 1e3*(cm_start - cm_before)
+echo "cm_offset_mv = $&cm_offset_mv"
+echo "cm_drift_mv = $&cm_drift_mv"
 let x1 = v(X1P) - v(X1N)
 let vcs2 = (v(xload.BSP) - v(xload.TOPP)) - (v(xload.BSN) - v(xload.TOPN))
 
@@ -121,13 +164,14 @@ let t_p2_end = t_p2_fall - 1n
 let t_p1_end = t_p1_fall - 1n
 
 * ----------------------------------------------------------------------------
-* phi2, x1 against its value at the end of the next phi1
+* phi2, x1 against its value after a held phi2
 * ----------------------------------------------------------------------------
-* The reference is taken at the end of phi1, when INT2 has sampled x1. A
-* band is left only when the error exceeds it for the last time.
+* The reference is x1 at the end of the held run, so a slow tail that is
+* still moving when INT2 samples counts as error. A band is left only when
+* the error exceeds it for the last time.
 meas tran x1_start find x1 at = t_p2_rise
 meas tran x1_end   find x1 at = $&t_p2_end
-meas tran x1_final find x1 at = $&t_p1_end
+let x1_final = $x1_ref
 let x1_step_v = abs(x1_final - x1_start)
 let err2 = abs(x1 - x1_final)
 let out2 = (err2 gt 1e-3*x1_step_v)*(time ge t_p2_rise)*(time le t_p2_end)

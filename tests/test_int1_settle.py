@@ -27,9 +27,9 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 
 def measurement_block() -> str:
-    """Lines of the bench between its transient and the end of .control."""
+    """Lines of the bench between its measured transient and the end of .control."""
     lines = BENCH.read_text().splitlines()
-    start = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    start = max(k for k, line in enumerate(lines) if line.startswith("tran "))
     end = next(k for k, line in enumerate(lines) if line.startswith(".endc"))
     return "\n".join(lines[start + 1:end])
 
@@ -63,15 +63,21 @@ def cs2_wave(level: float, tau: float):
     return points
 
 
-def run(tmp_path, x1_points, cs2_points, p2=True) -> dict:
+def run(tmp_path, x1_points, cs2_points, p2=True, reference=None, cm=0.0) -> dict:
+    """Run the measurement; reference is x1 at the end of the held phi2."""
     p2_points = phase(T_P2_RISE, T_P2_FALL) if p2 else [(0, 0), (400e-9, 0)]
+    if reference is None:
+        reference = x1_points[-1][1]
     deck = f"""* int1_settle measurement on known waveforms
 .csparam tsearch = 90n
 .csparam tperiod = {PERIOD_NS}n
+.csparam tstep = {T_P2_RISE - 20e-9}
+.csparam tcm = {T_P2_RISE - 60e-9}
+vvcm VCM 0 dc 1.65
 vp1 P1 0 pwl({pwl(phase(T_P1_RISE, T_P1_FALL))})
 vp2 P2 0 pwl({pwl(p2_points)})
-vx1p X1P 0 pwl({pwl([(t, 1.65 + v / 2) for t, v in x1_points])})
-vx1n X1N 0 pwl({pwl([(t, 1.65 - v / 2) for t, v in x1_points])})
+vx1p X1P 0 pwl({pwl([(t, 1.65 + cm + v / 2) for t, v in x1_points])})
+vx1n X1N 0 pwl({pwl([(t, 1.65 + cm - v / 2) for t, v in x1_points])})
 .subckt load ref
 vbsp BSP ref pwl({pwl([(t, 1.65 + v / 2) for t, v in cs2_points])})
 vtopp TOPP ref dc 1.65
@@ -80,6 +86,7 @@ vtopn TOPN ref dc 1.65
 .ends
 xload 0 load
 .control
+set x1_ref = {reference}
 tran 0.05n 300n
 {measurement_block()}
 .endc
@@ -121,6 +128,40 @@ def test_step_that_moves_after_phi2_is_not_settled(tmp_path):
     # INT2 samples was never reached inside phi2
     figures = run(tmp_path, x1_wave(-0.4, 2e-9, 0.002), cs2_wave(0.35, 2e-9))
     assert figures["end_error_pct"] == pytest.approx(0.5, abs=0.05)
+    assert figures["settle_phi2_ns"] == pytest.approx(PERIOD_NS)
+    assert figures["settle_ns"] == pytest.approx(PERIOD_NS)
+
+
+def test_reference_is_the_held_value_not_the_next_phi1(tmp_path):
+    # x1 reaches -0.4 V in phi2 and drifts by 0.5% in phi1. The held phi2
+    # also ends at -0.4 V, so the drift comes from phi1 and x1 has settled.
+    figures = run(tmp_path, x1_wave(-0.4, 2e-9, 0.002), cs2_wave(0.35, 2e-9), reference=-0.4)
+    assert figures["end_error_pct"] < 0.01
+    assert figures["settle_phi2_ns"] == pytest.approx(2 * math.log(1 / BAND), abs=0.6)
+
+
+def test_slow_tail_seen_only_by_the_held_value(tmp_path):
+    # x1 stays at -0.4 V through phi1, but the held phi2 ends 0.3% further
+    # on (a tail too slow to show within one period), in both directions
+    for reference in (-0.4012, -0.3988):
+        figures = run(tmp_path, x1_wave(-0.4, 2e-9, 0.0), cs2_wave(0.35, 2e-9), reference=reference)
+        assert figures["end_error_pct"] == pytest.approx(0.3, abs=0.02)
+        assert figures["settle_ns"] == pytest.approx(PERIOD_NS)
+
+
+def test_common_mode_offset_and_drift(tmp_path):
+    # outputs 40 mV above VCM, steady before the step
+    figures = run(tmp_path, x1_wave(-0.4, 5e-9, 0.0), cs2_wave(0.35, 3e-9), cm=0.04)
+    assert figures["cm_offset_mv"] == pytest.approx(40, abs=0.1)
+    assert abs(figures["cm_drift_mv"]) < 0.1
+    figures = run(tmp_path, x1_wave(-0.4, 5e-9, 0.0), cs2_wave(0.35, 3e-9), cm=-0.04)
+    assert figures["cm_offset_mv"] == pytest.approx(-40, abs=0.1)
+
+
+def test_end_error_with_the_next_phi1_reference_dropped(tmp_path):
+    # the old reference would have read this x1 as settled
+    figures = run(tmp_path, x1_wave(-0.4, 2e-9, 0.0), cs2_wave(0.35, 2e-9), reference=-0.41)
+    assert figures["end_error_pct"] == pytest.approx(2.44, abs=0.05)
     assert figures["settle_phi2_ns"] == pytest.approx(PERIOD_NS)
     assert figures["settle_ns"] == pytest.approx(PERIOD_NS)
 
