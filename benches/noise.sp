@@ -17,16 +17,21 @@ vdda  VDDAS 0 {vdd}
 rdda  VDDAS VDDA 0.5
 cdda  VDDA  0 2n
 
-* Reference and input drivers lie outside the macro, so their resistors are
-* noiseless.
+* The pins are driven as in the whole-macro testbench, and their resistors
+* are noisy. Each switch and its source resistance make the kT/C of the
+* capacitor they sample, so a noiseless source would leave part of it out.
 vrefp REFPS 0 2.15
-rrefp REFPS REFP 50 noisy=0
+rrefp REFPS REFP 1
+crefp REFP  0 1n
 vrefn REFNS 0 1.15
-rrefn REFNS REFN 50 noisy=0
+rrefn REFNS REFN 1
+crefn REFN  0 1n
 vinp  INPS  0 1.65 ac 1
-rinp  INPS  INP 50 noisy=0
+rinp  INPS  INP 50
+cinp  INP   0 10p
 vinn  INNS  0 1.65
-rinn  INNS  INN 50 noisy=0
+rinn  INNS  INN 50
+cinn  INN   0 10p
 
 xvcm  REFP REFN 0 VCM ilosa_vcm
 xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
@@ -98,14 +103,14 @@ xdc3 VCM X3P X3N xint3.sump xint3.sumn xint3.cmfb xint3.cmref dcpath
 * ----------------------------------------------------------------------------
 * Each is the noise charge left on the sampling capacitors when the phase
 * ends, as a differential voltage at its integrator's input. INT1: across
-* Cs1. INT2: Cs2 plus Cb2 (3 of 6 units) referred to x1. INT3: its 125 + 47
+* Cs1. INT2: its two halves of Cs2 referred to x1. INT3: its 125 + 47
 * + 56 input units and Cg referred to Ci3 (150 units), so in units of x3.
 * Cs1 is read at its plate nets, which the extracted INT1 keeps by label.
 * The 55 mohm series resistor of cap_cmim adds its own noise there, about
 * 0.3% of Cs1's kT/C up to the 10 GHz limit.
 bn1 N1 0 v = v(xint1.topp) - v(xint1.bsp) - v(xint1.topn) + v(xint1.bsn)
-bn2 N2 0 v = v(xint2.topp) - v(xint2.bsp) + 0.5*(v(xint2.topp) - v(xint2.bbp))
-+ - v(xint2.topn) + v(xint2.bsn) - 0.5*(v(xint2.topn) - v(xint2.bbn))
+bn2 N2 0 v = 0.5*(2*v(xint2.topp) - v(xint2.bsp) - v(xint2.bbp))
++ - 0.5*(2*v(xint2.topn) - v(xint2.bsn) - v(xint2.bbn))
 bn3p N3P 0 v = (125*(v(xint3.topp) - v(xint3.bxp)) + 47*(v(xint3.topp) - v(xint3.byp))
 + + 8*(7*v(xint3.topp) - v(xint3.bd0p) - v(xint3.bd1p) - v(xint3.bd2p) - v(xint3.bd3p)
 + - v(xint3.bd4p) - v(xint3.bd5p) - v(xint3.bd6p)) + rg3*(v(xint3.topp) - v(xint3.bgp)))/150
@@ -146,14 +151,12 @@ let cu2  = -imag(i(vcu2))/w
 let cu3  = -imag(i(vcu3))/w
 let cg3  = -imag(i(vcg3))/w
 let cs2  = 6*cu2
-let cb2  = 3*cu2
 let ci3  = 150*cu3
 let cin3 = 228*cu3 + cg3
 let ratio_g3 = cg3/cu3
 alterparam rg3 = $&ratio_g3
 set cs1 = $&cs1
 set cs2 = $&cs2
-set cb2 = $&cb2
 set ci3 = $&ci3
 set cin3 = $&cin3
 
@@ -175,35 +178,36 @@ set rppd_noise_ratio = $&rppd_noise_ratio
 * over 0 to fs/2, so 1/OSR of it falls in band. The limit of 10 GHz lies
 * 30 times above the fastest switch pole; INT2 and INT3 are read at the
 * capacitor terminals, where the series resistor noise adds under 1% there.
+* Each analysis keeps every device's share in its rawfile, and
+* scripts/noise_budget.py splits the total between the opamps and the rest.
+set filetype = ascii
+listing e > listing.txt
 reset
-noise v(N1) vinp dec 20 1e5 1e10
-let s1_phi2 = onoise_total^2
-set s1_phi2 = $&s1_phi2
-noise v(N2) vinp dec 20 1e5 1e10
-let s2_phi2 = onoise_total^2
-set s2_phi2 = $&s2_phi2
-noise v(N3) vinp dec 20 1e5 1e10
-let s3_phi2 = onoise_total^2
-set s3_phi2 = $&s3_phi2
+noise v(N1) vinp dec 20 1e5 1e10 1
+write noise_n1_phi2.raw
+noise v(N2) vinp dec 20 1e5 1e10 1
+write noise_n2_phi2.raw
+noise v(N3) vinp dec 20 1e5 1e10 1
+write noise_n3_phi2.raw
 
 alterparam ph2 = 0
 reset
-noise v(N1) vinp dec 20 1e5 1e10
+noise v(N1) vinp dec 20 1e5 1e10 1
+write noise_n1_phi1.raw
 let s1_phi1 = onoise_total^2
 set s1_phi1 = $&s1_phi1
-noise v(N2) vinp dec 20 1e5 1e10
-let s2_phi1 = onoise_total^2
-set s2_phi1 = $&s2_phi1
-noise v(N3) vinp dec 20 1e5 1e10
-let s3_phi1 = onoise_total^2
-set s3_phi1 = $&s3_phi1
+noise v(N2) vinp dec 20 1e5 1e10 1
+write noise_n2_phi1.raw
+noise v(N3) vinp dec 20 1e5 1e10 1
+write noise_n3_phi1.raw
 
 * ----------------------------------------------------------------------------
-* Input referral and budget
+* kT/C as budgeted
 * ----------------------------------------------------------------------------
-* INT2 is referred through 1/a1^2 = 25 (Ci1/Cs1 units) with first-order
-* shaping, INT3 through 1/(a1*a2*Cx2/Ci3) = 16 with second-order shaping.
-* The weights are the in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
+* Both phases, from this run's capacitors and kT. INT2 is referred through
+* 1/a1^2 = 25 (Ci1/Cs1 units) with first-order shaping, INT3 through
+* 1/(a1*a2*Cx2/Ci3) = 16 with second-order shaping. The weights are the
+* in-band means of |1 - z^-1|^2 and |1 - z^-1|^4.
 let fs    = 6.4e6
 let osr   = 16
 let fband = fs/(2*osr)
@@ -211,15 +215,9 @@ let kb    = 1.380649e-23
 let kt    = $kt
 let cs1   = $cs1
 let cs2   = $cs2
-let cb2   = $cb2
 let ci3   = $ci3
 let cin3  = $cin3
 let s1_phi1 = $s1_phi1
-let s2_phi1 = $s2_phi1
-let s3_phi1 = $s3_phi1
-let s1_phi2 = $s1_phi2
-let s2_phi2 = $s2_phi2
-let s3_phi2 = $s3_phi2
 let rppd_noise_ratio = $rppd_noise_ratio
 let x  = 2*pi*fband/fs
 let w1 = 2 - 2*sin(x)/x
@@ -227,49 +225,22 @@ let w2 = 6 - 8*sin(x)/x + sin(2*x)/x
 let g2 = 25*w1
 let g3 = 16^2*w2
 
-let v1 = (s1_phi1 + s1_phi2)/osr
-let v2 = g2*(s2_phi1 + s2_phi2)/osr
-let v3 = g3*(s3_phi1 + s3_phi2)/osr
-let vn = v1 + v2 + v3
-
-* kT/C as budgeted, both phases, from this run's capacitors and kT
 let k1 = 4*kt/(cs1*osr)
-let k2 = g2*4*kt*(cs2 + cb2)/(cs2^2*osr)
+let k2 = g2*4*kt/(cs2*osr)
 let k3 = g3*4*kt*cin3/(ci3^2*osr)
 let ktc = k1 + k2 + k3
 
-* Opamp noise is what each phase samples above its own kT/C share, which
-* is half of the two-phase figure. INT1 in phi1 holds no opamp in its
-* sampling path, and INT2 in phi1 samples ota1 at x1.
-let e1_phi2 = s1_phi2/osr - k1/2
-let e2_phi1 = g2*s2_phi1/osr - k2/2
-let e2_phi2 = g2*s2_phi2/osr - k2/2
-let e3_phi1 = g3*s3_phi1/osr - k3/2
-let e3_phi2 = g3*s3_phi2/osr - k3/2
-let ota1     = e1_phi2*(e1_phi2 gt 0) + e2_phi1*(e2_phi1 gt 0)
-let ota2_int2 = e2_phi2*(e2_phi2 gt 0) + e3_phi1*(e3_phi1 gt 0)
-let ota3_int3 = e3_phi2*(e3_phi2 gt 0)
-let opamp = ota1 + ota2_int2 + ota3_int3
-let vn = ktc + opamp
-let vsim = (s1_phi1 + s1_phi2 + g2*(s2_phi1 + s2_phi2) + g3*(s3_phi1 + s3_phi2))/osr
-
-let vn_in_uv     = 1e6*sqrt(vn)
-let ktc_uv       = 1e6*sqrt(ktc)
-let opamp_uv     = 1e6*sqrt(opamp)
-let ota1_uv      = 1e6*sqrt(ota1)
-let ota2_int2_uv = 1e6*sqrt(ota2_int2)
-let ota3_int3_uv = 1e6*sqrt(ota3_int3)
-let vn_sim_uv    = 1e6*sqrt(vsim)
+let ktc_uv      = 1e6*sqrt(ktc)
+let ktc_int1_uv = 1e6*sqrt(k1)
+let ktc_int2_uv = 1e6*sqrt(k2)
+let ktc_int3_uv = 1e6*sqrt(k3)
 let int1_phi1_ktc_ratio = s1_phi1/(2*kt/cs1)
-let temp_c       = kt/kb - 273.15
-let cs1_pf       = cs1*1e12
-echo "vn_in_uv = $&vn_in_uv"
+let temp_c      = kt/kb - 273.15
+let cs1_pf      = cs1*1e12
 echo "ktc_uv = $&ktc_uv"
-echo "opamp_uv = $&opamp_uv"
-echo "ota1_uv = $&ota1_uv"
-echo "ota2_int2_uv = $&ota2_int2_uv"
-echo "ota3_int3_uv = $&ota3_int3_uv"
-echo "vn_sim_uv = $&vn_sim_uv"
+echo "ktc_int1_uv = $&ktc_int1_uv"
+echo "ktc_int2_uv = $&ktc_int2_uv"
+echo "ktc_int3_uv = $&ktc_int3_uv"
 echo "int1_phi1_ktc_ratio = $&int1_phi1_ktc_ratio"
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 echo "temp_c = $&temp_c"
