@@ -118,39 +118,9 @@ C {lab_pin.sym} 880 800 0 0 {name=l56 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 920 830 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 800 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {second unit of IB3} 940 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MO4A l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=MO4 l=11u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l59 sig_type=std_logic lab=IB4}
 C {lab_pin.sym} 1180 800 0 0 {name=l60 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1220 830 0 0 {name=l61 sig_type=std_logic lab=N4A}
+C {lab_pin.sym} 1220 830 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {six units in series, 1.7 uA to INT4} 1240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 800 0 0 {name=MO4B l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l63 sig_type=std_logic lab=N4A}
-C {lab_pin.sym} 1480 800 0 0 {name=l64 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1520 830 0 0 {name=l65 sig_type=std_logic lab=N4B}
-C {lab_pin.sym} 1520 800 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {unit of IB4} 1540 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=MO4C l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l67 sig_type=std_logic lab=N4B}
-C {lab_pin.sym} 1780 800 0 0 {name=l68 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1820 830 0 0 {name=l69 sig_type=std_logic lab=N4C}
-C {lab_pin.sym} 1820 800 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {unit of IB4} 1840 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MO4D l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 0 {name=l71 sig_type=std_logic lab=N4C}
-C {lab_pin.sym} 2080 800 0 0 {name=l72 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 2120 830 0 0 {name=l73 sig_type=std_logic lab=N4D}
-C {lab_pin.sym} 2120 800 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {unit of IB4} 2140 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=MO4E l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 770 0 0 {name=l75 sig_type=std_logic lab=N4D}
-C {lab_pin.sym} 2380 800 0 0 {name=l76 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 2420 830 0 0 {name=l77 sig_type=std_logic lab=N4E}
-C {lab_pin.sym} 2420 800 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {unit of IB4} 2440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 800 0 0 {name=MO4F l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 770 0 0 {name=l79 sig_type=std_logic lab=N4E}
-C {lab_pin.sym} 2680 800 0 0 {name=l80 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 2720 830 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 800 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {unit of IB4} 2740 840 0 0 0.15 0.15 {}
+T {1.7 uA to INT4, one 11 um device in place of six stacked units} 1240 840 0 0 0.15 0.15 {}
