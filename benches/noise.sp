@@ -118,7 +118,8 @@ bn3 N3 0 v = v(N3P) - v(N3N)
 * Capacitor units and temperature from this run
 * ----------------------------------------------------------------------------
 vcs1 CU1 0 dc 0 ac 1
-xcs1 CU1 0 cap_cmim w=51.533u l=51.533u
+xcs1a CU1 0 cap_cmim w=36.46u l=36.46u
+xcs1b CU1 0 cap_cmim w=36.46u l=36.46u
 vcu2 CU2 0 dc 0 ac 1
 xcu2 CU2 0 cap_cmim w=25.767u l=25.767u
 vcu3 CU3 0 dc 0 ac 1

@@ -46,22 +46,37 @@ T {Cc 12 pF} 40 280 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: integrating capacitor and reset
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CIP1 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CIP1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l18 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 0 630 0 0 {name=l19 sig_type=std_logic lab=OUTP}
-T {Ci1 five units of 4 pF, ratio exact to Cs1} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CIP2 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+T {Ci1 ten 2 pF units, the same unit as Cs1} 40 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CIP2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l20 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 300 630 0 0 {name=l21 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CIP3 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CIP3 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 0 {name=l22 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 600 630 0 0 {name=l23 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CIP4 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CIP4 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l24 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 900 630 0 0 {name=l25 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CIP5 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CIP5 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l26 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1200 630 0 0 {name=l27 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 0 760 0 0 {name=CIP6 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 730 0 0 {name=l154 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 0 790 0 0 {name=l155 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 300 760 0 0 {name=CIP7 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 730 0 0 {name=l156 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 300 790 0 0 {name=l157 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 600 760 0 0 {name=CIP8 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 730 0 0 {name=l158 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 600 790 0 0 {name=l159 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 900 760 0 0 {name=CIP9 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 730 0 0 {name=l160 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 900 790 0 0 {name=l161 sig_type=std_logic lab=OUTP}
+C {sg13g2_pr/cap_cmim.sym} 1200 760 0 0 {name=CIP10 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 730 0 0 {name=l162 sig_type=std_logic lab=SUMN}
+C {lab_pin.sym} 1200 790 0 0 {name=l163 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MRNP l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l28 sig_type=std_logic lab=SUMN}
 C {lab_pin.sym} 1480 600 0 0 {name=l29 sig_type=std_logic lab=RST}
@@ -92,10 +107,13 @@ T {in the settling path, Ron*C below 1 ns} 340 1040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: sampling and DAC capacitor
 ----------------------------------------} 0 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CSP1 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CSP1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l44 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 1430 0 0 {name=l45 sig_type=std_logic lab=BSP}
-T {Cs1 4 pF, kT/C sets the noise floor} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=CSP2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l164 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} 0 1590 0 0 {name=l165 sig_type=std_logic lab=BSP}
+T {Cs1 two 2 pF units, kT/C sets the noise floor} 40 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=MINSP l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l46 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 280 1400 0 0 {name=l47 sig_type=std_logic lab=P1D}
@@ -164,22 +182,37 @@ T {tiny capacitor} 1840 1840 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: integrating capacitor and reset
 ----------------------------------------} 0 2080 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CIN1 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CIN1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2170 0 0 {name=l86 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 0 2230 0 0 {name=l87 sig_type=std_logic lab=OUTN}
-T {Ci1 five units of 4 pF, ratio exact to Cs1} 40 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CIN2 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+T {Ci1 ten 2 pF units, the same unit as Cs1} 40 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2200 0 0 {name=CIN2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2170 0 0 {name=l88 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 300 2230 0 0 {name=l89 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=CIN3 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 2200 0 0 {name=CIN3 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 2170 0 0 {name=l90 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 600 2230 0 0 {name=l91 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CIN4 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 2200 0 0 {name=CIN4 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 2170 0 0 {name=l92 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 900 2230 0 0 {name=l93 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CIN5 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 2200 0 0 {name=CIN5 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2170 0 0 {name=l94 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 1200 2230 0 0 {name=l95 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 0 2360 0 0 {name=CIN6 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2330 0 0 {name=l166 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 0 2390 0 0 {name=l167 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 300 2360 0 0 {name=CIN7 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2330 0 0 {name=l168 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 300 2390 0 0 {name=l169 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 600 2360 0 0 {name=CIN8 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2330 0 0 {name=l170 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 600 2390 0 0 {name=l171 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 900 2360 0 0 {name=CIN9 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 2330 0 0 {name=l172 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 900 2390 0 0 {name=l173 sig_type=std_logic lab=OUTN}
+C {sg13g2_pr/cap_cmim.sym} 1200 2360 0 0 {name=CIN10 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2330 0 0 {name=l174 sig_type=std_logic lab=SUMP}
+C {lab_pin.sym} 1200 2390 0 0 {name=l175 sig_type=std_logic lab=OUTN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2200 0 0 {name=MRNN l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2170 0 0 {name=l96 sig_type=std_logic lab=SUMP}
 C {lab_pin.sym} 1480 2200 0 0 {name=l97 sig_type=std_logic lab=RST}
@@ -210,10 +243,13 @@ T {in the settling path, Ron*C below 1 ns} 340 2640 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: sampling and DAC capacitor
 ----------------------------------------} 0 2880 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CSN1 model=cap_cmim w=51.533u l=51.533u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 3000 0 0 {name=CSN1 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2970 0 0 {name=l112 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 3030 0 0 {name=l113 sig_type=std_logic lab=BSN}
-T {Cs1 4 pF, kT/C sets the noise floor} 40 3040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3160 0 0 {name=CSN2 model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3130 0 0 {name=l176 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} 0 3190 0 0 {name=l177 sig_type=std_logic lab=BSN}
+T {Cs1 two 2 pF units, kT/C sets the noise floor} 40 3040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 3000 0 0 {name=MINSN l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 2970 0 0 {name=l114 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 280 3000 0 0 {name=l115 sig_type=std_logic lab=P1D}
