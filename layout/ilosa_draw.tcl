@@ -2,9 +2,37 @@
 # ilosa_draw.tcl  Wire and via shorthand for the hand-drawn cells
 # =============================================================================
 
+# While flip is set, everything drawn is mirrored about y = 0, so one side
+# of a differential cell can be drawn twice from the same code.
+set flip 0
+
 proc rect {layer x1 y1 x2 y2} {
+  global flip
+  if {$flip} {
+    lassign [list [expr {-$y2}] [expr {-$y1}]] y1 y2
+  }
   box ${x1}um ${y1}um ${x2}um ${y2}um
   paint $layer
+}
+
+# A kit generator cell placed at the box, and mirrored about y = 0 when flip
+# is set. The mirrored copy is generated far away first, because Magic
+# refuses a cell placed exactly on an identical one.
+proc gencell {type name args} {
+  global flip
+  if {!$flip} {
+    magic::gencell $type $name {*}$args
+    return
+  }
+  lassign [box values] x1 y1
+  box ${x1}um [expr {$y1 + 10000}]um ${x1}um [expr {$y1 + 10000}]um
+  magic::gencell $type $name {*}$args
+  select cell $name
+  lassign [box values] x1 y1 x2 y2
+  upsidedown
+  set shift [expr {$y1 + $y2 - 10000}]
+  if {$shift >= 0} {move s ${shift}um} else {move n [expr {-$shift}]um}
+  select clear
 }
 
 proc square {layer x y half} {
@@ -36,7 +64,8 @@ proc track_set {set ytop nets} {
 
 # M4 from (x, y) to the net's track
 proc drop {x y set net} {
-  global track
+  global track span
+  lappend span($set,$net) $x
   set yt $track($set,$net)
   rect metal4 [expr {$x - 0.15}] [expr {min($y, $yt)}] [expr {$x + 0.15}] [expr {max($y, $yt)}]
   rect metal4 [expr {$x - 0.18}] [expr {$yt - 0.25}] [expr {$x + 0.18}] [expr {$yt + 0.25}]
@@ -105,7 +134,7 @@ proc fet {type name x yc w l nf g d s set dir} {
   # A finger under 5 um leaves no room for M2 on its contacts beside the gate bars.
   set cover [expr {$w < 5 ? 0 : 90}]
   set lo    [expr {$w < 5 ? 1 : 2}]
-  magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 \
+  gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 \
     conn_gates 1 viasrc $cover viadrn $cover doports 0
   set x0 [expr {$x + 0.51}]
   set xn [expr {$x0 + $nf * $p}]
@@ -152,7 +181,7 @@ proc ring_tie {x yc net set} {
 # The generator stops at 30 um, MIM.g at 75 um (5625 um2).
 proc mim {name x y side top bot} {
   box ${x}um ${y}um ${x}um ${y}um
-  magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
+  gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
   set xb [expr {$x + 0.6 + 0.25 * $side}]
   set xt [expr {$x + 0.6 + 0.75 * $side}]
   set yt [track_of $top]
@@ -168,7 +197,7 @@ proc mim {name x y side top bot} {
 # to its track, R2 (bottom) steps aside on M3 first.
 proc rppd_tied {name x y w l n1 n2 body} {
   box ${x}um ${y}um ${x}um ${y}um
-  magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 1 n_guard 1 doports 0
+  gencell sg13g2::rppd $name w $w l $l bar 0 guard 1 n_guard 1 doports 0
   select cell $name
   set bb [box values]
   set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
@@ -191,22 +220,62 @@ proc rppd_tied {name x y w l n1 n2 body} {
   return [expr {$xs + 2.0}]
 }
 
-# A MIM unit inside an array. Both plates step down into the 4 um gap below
-# the unit (the top plate through TopVia1), and from there M4 runs under the
-# units below to the tracks. xb and xt are the columns of the two drops.
-proc mim_unit {name x y side top bot xb xt} {
-  box ${x}um ${y}um ${x}um ${y}um
-  magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 75 lmax 75 doports 0
-  set yg [expr {$y - 2.0}]
-  rect metal5 [expr {$xb - 0.5}] $yg [expr {$xb + 0.5}] [expr {$y + 0.3}]
-  stack $xb $yg 3 5
-  drop_to $xb $yg $bot
-  rect metal6 [expr {$xt - 0.9}] $yg [expr {$xt + 0.9}] [expr {$y + 1.5}]
-  stack $xt $yg 3 6
-  drop_to $xt $yg $top
+# -----------------------------------------------------------------------------
+# Cut tracks and vertical links
+# -----------------------------------------------------------------------------
+# A track registers every x where something lands on it and is drawn from
+# the first to the last. Links are M4 columns at a fixed x, one net each,
+# drawn from the lowest to the highest landing on them, in the cell's own
+# coordinates.
+
+proc tap {x y} {
+  rect metal4 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+  square via3 $x $y 0.13
 }
 
-proc drop_to {x y net} {
-  global track
-  drop $x $y [expr {[info exists track(lower,$net)] ? "lower" : "upper"}] $net
+proc land {set net x} {
+  global track span link flip
+  set y $track($set,$net)
+  lappend span($set,$net) $x
+  tap $x $y
+  lappend link($x,$net) [expr {$flip ? -$y : $y}]
+}
+
+proc tracks_cut {} {
+  global track span
+  foreach key [array names span] {
+    set xs [lsort -real $span($key)]
+    set y $track($key)
+    rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] \
+      [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
+  }
+}
+
+proc links {} {
+  global link
+  foreach key [array names link] {
+    set x [lindex [split $key ,] 0]
+    set ys [lsort -real $link($key)]
+    rect metal4 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+  }
+}
+
+# A plate tab from inside the plate edge at yin straight to a track at yt,
+# Metal5 for a bottom plate and TopMetal1 for a top plate. The TopMetal1 tab
+# is as wide as its via pad, since a step between them is a notch (TM1.b).
+proc plate_tab {plate x yin yt} {
+  if {$plate eq "bottom"} {
+    rect metal5 [expr {$x - 0.5}] [expr {min($yin, $yt)}] [expr {$x + 0.5}] [expr {max($yin, $yt)}]
+    stack $x $yt 3 5
+  } else {
+    rect metal6 [expr {$x - 0.95}] [expr {min($yin, $yt)}] [expr {$x + 0.95}] [expr {max($yin, $yt)}]
+    stack $x $yt 3 6
+  }
+}
+
+proc pin_label {net x y} {
+  global flip
+  if {$flip} {set y [expr {-$y}]}
+  box [expr {$x - 0.25}]um [expr {$y - 0.2}]um [expr {$x + 0.25}]um [expr {$y + 0.2}]um
+  label $net c metal3
 }
