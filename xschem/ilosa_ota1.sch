@@ -52,12 +52,12 @@ T {unit diode for the steered tail half} 1240 240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Input stage
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=360u ng=36 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=350u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {fixed tail part, 36 units; the loads set the total near 400 uA} 40 640 0 0 0.15 0.15 {}
+T {fixed tail part, 35 units; with MT2 at rest it balances the 40 load units at the loads' drain voltage} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MT2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 600 0 0 {name=l26 sig_type=std_logic lab=VCP}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 280 1000 0 0 {name=l50 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 320 1030 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1000 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {matched to M5} 340 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=M7 l=1u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1000 0 0 {name=M7 l=0.5u w=90u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 0 {name=l53 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 1000 0 0 {name=l54 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 620 970 0 0 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 1000 0 0 {name=l56 sig_type=std_logic lab=VDDA}
-T {class-AB pull-up, 18 units, rests at the mirror current} 640 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=M8 l=1u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {class-AB pull-up, nine M11 fingers; L = 0.5 um keeps the G7 pole near 200 MHz} 640 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=M8 l=0.5u w=90u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 0 {name=l57 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=G8}
 C {lab_pin.sym} 920 970 0 0 {name=l59 sig_type=std_logic lab=VDDA}
@@ -131,37 +131,51 @@ C {sg13g2_pr/cap_cmim.sym} 2700 1000 0 0 {name=CC2B model=cap_cmim w=63.05u l=63
 C {lab_pin.sym} 2700 970 0 0 {name=l83 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2700 1030 0 0 {name=l84 sig_type=std_logic lab=Z2}
 T {second unit of CC2} 2740 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=1.6u model=rppd body=IB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ1 w=1u l=1.9u model=rppd body=IB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l65 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 1800 1030 0 0 {name=l66 sig_type=std_logic lab=OUTP}
-T {nulling resistor 0.45 kohm, zero near the class-AB second pole.
+T {nulling resistor 0.55 kohm, zero just above the loop crossover.
 Body (an n-well in the layout) on IB, 2.0 to 2.7 V and the quiet node
 nearest the 1.65 V resistor, in place of VSS 1.65 V away.
 RZ1 and RZ2 swing in opposite phase, so their well coupling into IB cancels} 1840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=1.6u model=rppd body=IB spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=RZ2 w=1u l=1.9u model=rppd body=IB spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 970 0 0 {name=l67 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 2100 1030 0 0 {name=l68 sig_type=std_logic lab=OUTN}
 T {matched to RZ1} 2140 1040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Class-AB drive of the pull-up devices
 ----------------------------------------} 0 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CB1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l69 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 0 1430 0 0 {name=l70 sig_type=std_logic lab=G7}
-T {1.4 pF, three times the M7 gate} 40 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1400 0 0 {name=CB2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1370 0 0 {name=l71 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 300 1430 0 0 {name=l72 sig_type=std_logic lab=G8}
-T {matched to CB1} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MRB1 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 0 {name=l73 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 580 1400 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1430 0 0 {name=l75 sig_type=std_logic lab=G7}
-C {lab_pin.sym} 620 1400 0 0 {name=l76 sig_type=std_logic lab=VDDA}
-T {bias leak, long for a slow gate recovery. At 4 um the schematic INT1 kept 0.17% of its step at slow_hot} 640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MRB2 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1370 0 0 {name=l77 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 880 1400 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1430 0 0 {name=l79 sig_type=std_logic lab=G8}
-C {lab_pin.sym} 920 1400 0 0 {name=l80 sig_type=std_logic lab=VDDA}
-T {matched to MRB1} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M9 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l69 sig_type=std_logic lab=G7}
+C {lab_pin.sym} -20 1400 0 0 {name=l70 sig_type=std_logic lab=X2}
+C {lab_pin.sym} 20 1430 0 0 {name=l71 sig_type=std_logic lab=S9}
+C {lab_pin.sym} 20 1400 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {cross driver from X2, so M7 falls as M5 rises. M5 runs at 4.5 times
+its current density, and the loop of M5, M9 and RS1 sets the quiescent
+current as a constant-gm cell does, whatever VDDA} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=M10 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=l73 sig_type=std_logic lab=G8}
+C {lab_pin.sym} 280 1400 0 0 {name=l74 sig_type=std_logic lab=X1}
+C {lab_pin.sym} 320 1430 0 0 {name=l75 sig_type=std_logic lab=S10}
+C {lab_pin.sym} 320 1400 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {matched to M9} 340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RS1 w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1370 0 0 {name=l77 sig_type=std_logic lab=S9}
+C {lab_pin.sym} 600 1430 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {degeneration, about 4 kohm for 20 uA in M9} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RS2 w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1370 0 0 {name=l79 sig_type=std_logic lab=S10}
+C {lab_pin.sym} 900 1430 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {matched to RS1} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=M11 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1430 0 0 {name=l85 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 1180 1400 0 0 {name=l86 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 1220 1370 0 0 {name=l87 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1220 1400 0 0 {name=l88 sig_type=std_logic lab=VDDA}
+T {diode, one M7 finger, so M7 carries 9 times M9} 1240 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=M12 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1430 0 0 {name=l89 sig_type=std_logic lab=G8}
+C {lab_pin.sym} 1480 1400 0 0 {name=l90 sig_type=std_logic lab=G8}
+C {lab_pin.sym} 1520 1370 0 0 {name=l91 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1520 1400 0 0 {name=l92 sig_type=std_logic lab=VDDA}
+T {matched to M11} 1540 1440 0 0 0.15 0.15 {}
