@@ -91,14 +91,14 @@ set xl [link $xl {SUMN SUMP OUTP OUTN BSP BSN INP INN CAP CAN}]
 # opamp's track.
 
 set xo -5.0
-foreach {yo net} {28 VDDA 23 SUMP 22 SUMN 19 OUTP 18 OUTN 15 VSS 10 CMFB 26 CMREF} {
+foreach {yo net} {33 VDDA 27 SUMP 25 SUMN 29 OUTP 23 OUTN 20 VSS 18 CMFB 31 CMREF} {
   rect metal3 $xo [expr {$yo - 0.2}] -2.9 [expr {$yo + 0.2}]
   stack $xo $yo 3 4
   drop_to $xo $yo $net
   set xo [expr {$xo - 1.0}]
 }
-rect metal3 -8.0 26.8 -2.9 27.2
-box -8.0um 26.8um -7.5um 27.2um
+rect metal3 -8.0 20.8 -2.9 21.2
+box -8.0um 20.8um -7.5um 21.2um
 label IB c metal3
 
 # -----------------------------------------------------------------------------
