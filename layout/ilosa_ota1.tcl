@@ -106,7 +106,7 @@ proc finger_row {name x yc w l gates diffs bars sides drops set} {
 set ypc 50.0
 set ync -2.0
 track_set upper 33.0 {VDDA VCP CMREF G7 OUTP X1 INP TAIL INN X2 OUTN G8 IB VSS}
-track_set lower 18.0 {CMFB VCP CMREF Z1 OUTP G7 S9 X1 VSS X2 S10 G8 OUTN Z2 IB}
+track_set lower 18.0 {CMFB VCP CMREF Z1 OUTP G7 X1 SM X2 G8 OUTN Z2 IB VSS}
 
 # -----------------------------------------------------------------------------
 # PMOS band
@@ -151,11 +151,10 @@ foreach {name w l nf g d s set} {
   set x [fet pmos $name $x $ypc $w $l $nf $g $d $s $set down]
 }
 
-# Degeneration resistors of the class-AB drive, above the tracks beside the
-# PMOS band, their n-well rings at VSS
+# Class-AB split resistors, above the tracks beside the PMOS band
 set x [expr {$x + 3.0}]
-set x [rppd_tied RS1 $x 37.0 1 16.5 S9 VSS VSS]
-set x [rppd_tied RS2 $x 37.0 1 16.5 S10 VSS VSS]
+set x [rppd_tied RM1 $x 37.0 0.5 48 G7 SM IB]
+set x [rppd_tied RM2 $x 37.0 0.5 48 G8 SM IB]
 set pend $x
 
 # -----------------------------------------------------------------------------
@@ -167,16 +166,17 @@ set x 0.0
 foreach {name w l nf g d s set} {
   MNR   5   4   1  CMREF CMREF VSS lower
   MCS   5   4   1  CMFB  VCP  VSS  lower
+  MCM   7   4   1  CMREF SM   VSS  lower
   DN1   10  4   1  VSS   VSS  VSS  lower
   M3A   10  4   5  CMREF X1   VSS  lower
   M4A   10  4   5  CMREF X2   VSS  lower
   M4B   10  4   5  CMREF X2   VSS  lower
   M3B   10  4   5  CMREF X1   VSS  lower
   DN2   10  4   1  VSS   VSS  VSS  lower
-  M9    10  1   8  X2    G7   S9   lower
+  M9    10  1   1  X2    G7   VSS  lower
   M5    10  1   16 X1    OUTP VSS  lower
   M6    10  1   16 X2    OUTN VSS  lower
-  M10   10  1   8  X1    G8   S10  lower
+  M10   10  1   1  X1    G8   VSS  lower
 } {
   set x [fet nmos $name $x $ync $w $l $nf $g $d $s $set up]
 }

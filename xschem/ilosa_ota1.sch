@@ -145,34 +145,43 @@ T {matched to RZ1} 2140 1040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Class-AB drive of the pull-up devices
 ----------------------------------------} 0 1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M9 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M9 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l69 sig_type=std_logic lab=G7}
 C {lab_pin.sym} -20 1400 0 0 {name=l70 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 20 1430 0 0 {name=l71 sig_type=std_logic lab=S9}
+C {lab_pin.sym} 20 1430 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1400 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {cross driver from X2, so M7 falls as M5 rises. M5 runs at 4.5 times
-its current density, and the loop of M5, M9 and RS1 sets the quiescent
-current as a constant-gm cell does, whatever VDDA} 40 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=M10 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross driver, one M6 finger, so M7 falls as M5 rises. Through M11 it
+returns 9/16 of M5's current to M7, and M7 takes the rest of its quiescent
+current from MCM, so M5 and M7 settle near 25 times MCM's share whatever VDDA} 40 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=M10 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l73 sig_type=std_logic lab=G8}
 C {lab_pin.sym} 280 1400 0 0 {name=l74 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 320 1430 0 0 {name=l75 sig_type=std_logic lab=S10}
+C {lab_pin.sym} 320 1430 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1400 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {matched to M9} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 1400 0 0 {name=RS1 w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 1370 0 0 {name=l77 sig_type=std_logic lab=S9}
-C {lab_pin.sym} 600 1430 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {degeneration, about 4 kohm for 20 uA in M9} 640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RS2 w=1u l=16.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 1370 0 0 {name=l79 sig_type=std_logic lab=S10}
-C {lab_pin.sym} 900 1430 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {matched to RS1} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MCM l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l77 sig_type=std_logic lab=SM}
+C {lab_pin.sym} 580 1400 0 0 {name=l78 sig_type=std_logic lab=CMREF}
+C {lab_pin.sym} 620 1430 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1400 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {1.4 MNR units, 14 uA shared by M11 and M12. It also keeps M7 and M8 on
+when X1 and X2 sit low at power-up, so the common-mode loop cannot rest
+with both output devices off} 640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RM1 w=0.5u l=48u model=rppd body=IB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 1370 0 0 {name=l93 sig_type=std_logic lab=G7}
+C {lab_pin.sym} 900 1430 0 0 {name=l94 sig_type=std_logic lab=SM}
+T {25 kohm, ten times the M11 diode, so the pair splits MCM's current
+and barely loads G7 and G8 differentially} 940 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1600 0 0 {name=RM2 w=0.5u l=48u model=rppd body=IB spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l95 sig_type=std_logic lab=G8}
+C {lab_pin.sym} 1200 1630 0 0 {name=l96 sig_type=std_logic lab=SM}
+T {matched to RM1} 1240 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1400 0 0 {name=M11 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1430 0 0 {name=l85 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 1180 1400 0 0 {name=l86 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 1220 1370 0 0 {name=l87 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1220 1400 0 0 {name=l88 sig_type=std_logic lab=VDDA}
-T {diode, one M7 finger, so M7 carries 9 times M9} 1240 1440 0 0 0.15 0.15 {}
+T {diode, one M7 finger, so M7 carries 9 times M11} 1240 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1400 0 0 {name=M12 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1430 0 0 {name=l89 sig_type=std_logic lab=G8}
 C {lab_pin.sym} 1480 1400 0 0 {name=l90 sig_type=std_logic lab=G8}
