@@ -81,12 +81,12 @@ T {reset, passes the upper output swing} 340 1240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side P: top plate switches
 ----------------------------------------} 0 1480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MTVP l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MTVP l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l74 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} -20 1600 0 0 {name=l75 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 20 1630 0 0 {name=l76 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 1600 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {opens first, sets the sampled charge} 40 1640 0 0 0.15 0.15 {}
+T {opens first, sets the sampled charge; with the input switches it band-limits ota1 noise} 40 1640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1600 0 0 {name=MTSP l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1570 0 0 {name=l78 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 280 1600 0 0 {name=l79 sig_type=std_logic lab=P2}
@@ -100,13 +100,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=CSP[2:0] model=cap_cmim w=25.767u l=
 C {lab_pin.sym} 0 1970 0 0 {name=l82 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2030 0 0 {name=l83 sig_type=std_logic lab=BSP}
 T {Cs2 input half, three 1 pF units; six sample x1, so kT/C sets 6 pF} 40 2040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MINSP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2200 0 0 {name=MINSP l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 0 {name=l102 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 580 2200 0 0 {name=l103 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 620 2230 0 0 {name=l104 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 2200 0 0 {name=l105 sig_type=std_logic lab=VSS}
-T {input sampling, Ron*C about 1 ns} 640 2240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MIPSP l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input sampling, Ron*C about 3 ns, below ota1 bandwidth to cut its sampled noise} 640 2240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MIPSP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2230 0 0 {name=l106 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 880 2200 0 0 {name=l107 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 2170 0 0 {name=l108 sig_type=std_logic lab=INP}
@@ -125,13 +125,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=CBP[2:0] model=cap_cmim w=25.767u l=
 C {lab_pin.sym} 0 2570 0 0 {name=l114 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 2630 0 0 {name=l115 sig_type=std_logic lab=BBP}
 T {Cs2 reference half, three 1 pF units: x1 in phi1, VREFP or VREFN in phi2} 40 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2600 0 0 {name=MINBP l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2600 0 0 {name=MINBP l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 0 {name=l124 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 1480 2600 0 0 {name=l125 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 1520 2630 0 0 {name=l126 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1520 2600 0 0 {name=l127 sig_type=std_logic lab=VSS}
 T {x1 sampling, as MINSP} 1540 2640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MIPBP l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MIPBP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 2630 0 0 {name=l400 sig_type=std_logic lab=BBP}
 C {lab_pin.sym} 880 2600 0 0 {name=l401 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 2570 0 0 {name=l402 sig_type=std_logic lab=INP}
@@ -212,12 +212,12 @@ T {reset, passes the upper output swing} 340 4040 0 0 0.15 0.15 {}
 T {----------------------------------------
 Side N: top plate switches
 ----------------------------------------} 0 4280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 4400 0 0 {name=MTVN l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4400 0 0 {name=MTVN l=0.45u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4370 0 0 {name=l216 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} -20 4400 0 0 {name=l217 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 20 4430 0 0 {name=l218 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 20 4400 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {opens first, sets the sampled charge} 40 4440 0 0 0.15 0.15 {}
+T {opens first, sets the sampled charge; with the input switches it band-limits ota1 noise} 40 4440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 4400 0 0 {name=MTSN l=0.45u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4370 0 0 {name=l220 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 280 4400 0 0 {name=l221 sig_type=std_logic lab=P2}
@@ -231,13 +231,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 4800 0 0 {name=CSN[2:0] model=cap_cmim w=25.767u l=
 C {lab_pin.sym} 0 4770 0 0 {name=l224 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 4830 0 0 {name=l225 sig_type=std_logic lab=BSN}
 T {Cs2 input half, three 1 pF units; six sample x1, so kT/C sets 6 pF} 40 4840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 5000 0 0 {name=MINSN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 5000 0 0 {name=MINSN l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4970 0 0 {name=l244 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 580 5000 0 0 {name=l245 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 620 5030 0 0 {name=l246 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 620 5000 0 0 {name=l247 sig_type=std_logic lab=VSS}
-T {input sampling, Ron*C about 1 ns} 640 5040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 5000 0 0 {name=MIPSN l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input sampling, Ron*C about 3 ns, below ota1 bandwidth to cut its sampled noise} 640 5040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 5000 0 0 {name=MIPSN l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 5030 0 0 {name=l248 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 880 5000 0 0 {name=l249 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 4970 0 0 {name=l250 sig_type=std_logic lab=INN}
@@ -256,13 +256,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 5400 0 0 {name=CBN[2:0] model=cap_cmim w=25.767u l=
 C {lab_pin.sym} 0 5370 0 0 {name=l256 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 5430 0 0 {name=l257 sig_type=std_logic lab=BBN}
 T {Cs2 reference half, three 1 pF units: x1 in phi1, VREFP or VREFN in phi2} 40 5440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MINBN l=0.45u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5400 0 0 {name=MINBN l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 5370 0 0 {name=l266 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 1480 5400 0 0 {name=l267 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 1520 5430 0 0 {name=l268 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1520 5400 0 0 {name=l269 sig_type=std_logic lab=VSS}
 T {x1 sampling, as MINSN} 1540 5440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 5400 0 0 {name=MIPBN l=0.45u w=30u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 5400 0 0 {name=MIPBN l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 5430 0 0 {name=l410 sig_type=std_logic lab=BBN}
 C {lab_pin.sym} 880 5400 0 0 {name=l411 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 920 5370 0 0 {name=l412 sig_type=std_logic lab=INN}
