@@ -130,13 +130,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CXP[124:0] model=cap_cmim w=4.566u l
 C {lab_pin.sym} 0 1370 0 0 {name=l36 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 0 1430 0 0 {name=l37 sig_type=std_logic lab=BXP}
 T {Cx2 125 units, 5/6 of Ci3} 40 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=MINXP l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1400 0 0 {name=MINXP l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1370 0 0 {name=l38 sig_type=std_logic lab=BXP}
 C {lab_pin.sym} 280 1400 0 0 {name=l39 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 320 1430 0 0 {name=l40 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 320 1400 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {x2 sampling, Ron*C about 2 ns, band-limits ota2 noise} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MIPXP l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x2 sampling, Ron*C about 3 ns, band-limits ota2 noise} 340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1400 0 0 {name=MIPXP l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1430 0 0 {name=l42 sig_type=std_logic lab=BXP}
 C {lab_pin.sym} 580 1400 0 0 {name=l43 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 620 1370 0 0 {name=l44 sig_type=std_logic lab=INP}
@@ -329,13 +329,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 4400 0 0 {name=CXN[124:0] model=cap_cmim w=4.566u l
 C {lab_pin.sym} 0 4370 0 0 {name=l146 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 0 4430 0 0 {name=l147 sig_type=std_logic lab=BXN}
 T {Cx2 125 units, 5/6 of Ci3} 40 4440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 4400 0 0 {name=MINXN l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 4400 0 0 {name=MINXN l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 4370 0 0 {name=l148 sig_type=std_logic lab=BXN}
 C {lab_pin.sym} 280 4400 0 0 {name=l149 sig_type=std_logic lab=P1D}
 C {lab_pin.sym} 320 4430 0 0 {name=l150 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 4400 0 0 {name=l151 sig_type=std_logic lab=VSS}
-T {x2 sampling, Ron*C about 2 ns, band-limits ota2 noise} 340 4440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 4400 0 0 {name=MIPXN l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x2 sampling, Ron*C about 3 ns, band-limits ota2 noise} 340 4440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 4400 0 0 {name=MIPXN l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4430 0 0 {name=l152 sig_type=std_logic lab=BXN}
 C {lab_pin.sym} 580 4400 0 0 {name=l153 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 620 4370 0 0 {name=l154 sig_type=std_logic lab=INN}

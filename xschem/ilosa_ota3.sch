@@ -115,11 +115,11 @@ C {lab_pin.sym} 880 1000 0 0 {name=l58 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 920 970 0 0 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 920 1000 0 0 {name=l60 sig_type=std_logic lab=VDDA}
 T {matched to M7} 940 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=54.71u l=54.71u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CC1 model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 0 {name=l61 sig_type=std_logic lab=Z1}
 C {lab_pin.sym} 1200 1030 0 0 {name=l62 sig_type=std_logic lab=OUTP}
-T {Miller cap 4.5 pF, sets the noise sampled by INT3} 1240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=54.71u l=54.71u m=1 spiceprefix=X}
+T {Miller cap 3 pF, sets the noise sampled by INT3} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC2 model=cap_cmim w=44.67u l=44.67u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 0 {name=l63 sig_type=std_logic lab=Z2}
 C {lab_pin.sym} 1500 1030 0 0 {name=l64 sig_type=std_logic lab=OUTN}
 T {matched to CC1} 1540 1040 0 0 0.15 0.15 {}
