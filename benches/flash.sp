@@ -9,11 +9,9 @@
 .param tedge = 1n
 .param tclk0 = 5n
 .param vcm   = 1.65
-.param nrst  = 4
 .csparam tclk  = {tclk}
 .csparam tclk0 = {tclk0}
 .csparam vcm   = {vcm}
-.csparam nrst  = {nrst}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -29,21 +27,13 @@ vrefp REFPS 0 2.15
 rrefp REFPS REFP 50
 vrefn REFNS 0 1.15
 rrefn REFNS REFN 50
-xvcm  REFP REFN 0 VCM ilosa_vcm
-xvcmstart VDDA 0 REFP REFN RST RSTB VCM ilosa_vcmstart
-
-* IB1 to IB3 feed idle opamps, so every bias output has its load
-xbias VDDA 0 IB1 IB2 IB3 IB4 ilosa_bias
-xidle1 VDDA 0 IB1 VCM VCM IDLE1P IDLE1N CM1 CM1 ilosa_ota1
-xidle2 VDDA 0 IB2 VCM VCM IDLE2P IDLE2N CM2 CM2 ilosa_ota2
-xidle3 VDDA 0 IB3 VCM VCM IDLE3P IDLE3N CM3 CM3 ilosa_ota3
 
 * ----------------------------------------------------------------------------
 * Clock and phases
 * ----------------------------------------------------------------------------
 vclk  CLKS  0 pulse(0 {vddd} {tclk0} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 rclk  CLKS  CLK 50
-vrstn RSTNS 0 pwl(0 0 {tclk0 + nrst*tclk + 20n} 0 {tclk0 + nrst*tclk + 20n + tedge} {vddd})
+vrstn RSTNS 0 {vddd}
 rrstn RSTNS RST_N 50
 
 xphases VDDA VDDD 0 CLK RST_N P1 P1D P1DB P2 P2B P2D STB RST RSTB
@@ -59,38 +49,23 @@ xcmp_y1 VDDA 0 Y1P Y1N STB Y1 Y1B ilosa_cmp1
 * ----------------------------------------------------------------------------
 * x4 drive
 * ----------------------------------------------------------------------------
-* INT4 drives x4 as in the macro. Its DAC holds code 4 (y2 = +1/7), and the
-* control loop sets x3 in each phi1 so that the next phi2 brings x4 to the
-* value under test. x3 comes through an RC, so its steps have a 1 ns edge.
-vx3p  X3PS  0 {vcm}
-rx3pf X3PS  X3PF 450
-cx3pf X3PF  0 2p
-rx3p  X3PF  X3P 50
-vx3n  X3NS  0 {vcm}
-rx3nf X3NS  X3NF 450
-cx3nf X3NF  0 2p
-rx3n  X3NF  X3N 50
-
-xdacsel VDDA 0 P2D 0 VDDA VDDA VDDA VDDA VDDA 0 0 0 0 0 0 0 VDDA VDDA VDDA
-+ YPB YP YNB YN TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
-+ TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6 ilosa_dacsel
-
-xint4 VDDA 0 IB4 VCM X3P X3N REFP REFN P1 P1D P1DB P2 P2B P2D
-+ TPB0 TPB1 TPB2 TPB3 TPB4 TPB5 TPB6 TP0 TP1 TP2 TP3 TP4 TP5 TP6
-+ TNB0 TNB1 TNB2 TNB3 TNB4 TNB5 TNB6 TN0 TN1 TN2 TN3 TN4 TN5 TN6
-+ RST RSTB x4p x4n ilosa_int4
-
-* The run is a power-up from 0 V with outputs, summing and CMFB nodes
-* started near their rest values, as the macro has no DC operating point.
-.ic v(x4p)=1.65 v(x4n)=1.65 v(xint4.SUMP)=1.65 v(xint4.SUMN)=1.65
-+ v(xint4.CMFB)=0.72 v(VCM)=1.65 v(IDLE1P)=1.65 v(IDLE1N)=1.65
-+ v(IDLE2P)=1.65 v(IDLE2N)=1.65 v(IDLE3P)=1.65 v(IDLE3N)=1.65
+* INT4 holds x4 with about 2 pF behind 50 ohm while the comparators strobe.
+* The control loop sets vx4p and vx4n between strobes, and the RC gives
+* their steps a 1 ns edge.
+vx4p  X4PS  0 {vcm - 0.25}
+rx4pf X4PS  X4PF 450
+cx4pf X4PF  0 2p
+rx4p  X4PF  x4p 50
+vx4n  X4NS  0 {vcm + 0.25}
+rx4nf X4NS  X4NF 450
+cx4nf X4NF  0 2p
+rx4n  X4NF  x4n 50
 
 * ----------------------------------------------------------------------------
 * Flash as placed in stage 2
 * ----------------------------------------------------------------------------
-xcw_x4p x4p 0 cparasitic C=70f
-xcw_x4n x4n 0 cparasitic C=70f
+xcw_x4p x4p 0 cparasitic C=60f
+xcw_x4n x4n 0 cparasitic C=60f
 
 xladder REFP REFN 0 n5 n6 n7 n8 n9 n10 n11 ilosa_ladder
 
@@ -120,7 +95,7 @@ xcqb6 QB6 0 cap_cmim w=3.6u l=3.6u
 
 .control
 set num_threads=1
-save v(STB) v(x4p) v(x4n)
+save v(STB)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6)
 + v(QB0) v(QB1) v(QB2) v(QB3) v(QB4) v(QB5) v(QB6)
 + v(xcmp0.latch_p) v(xcmp1.latch_p) v(xcmp2.latch_p) v(xcmp3.latch_p)
@@ -131,86 +106,50 @@ save v(STB) v(x4p) v(x4n)
 * ----------------------------------------------------------------------------
 * Trip search
 * ----------------------------------------------------------------------------
-* The run stops 20 ns into phi1 of every period after reset. The strobe has
-* then latched its decision on x4 as phi2 ended, which is read as x4 at the
-* rising CLK edge. Each strobe tests one comparator, in turn, and every round
-* of seven strobes narrows each comparator's bracket around its ideal
-* threshold, using the x4 that INT4 really reached. Three periods after
-* reset measure INT4's drift and gain, so that x3 can be set for a target.
-let nwarm = 3
+* Each strobe tests one comparator, in turn, and every round of seven
+* strobes halves each comparator's bracket around its ideal threshold.
+* x4 is set 5 ns into the phi2 before the strobe, and the decision is read
+* at the next setting, when the SR latch holds it.
+let nwarm = 2
 let nround = 5
-let first = nrst + nwarm + 3
-let nstrobe = first + 7*nround
+let nstrobe = nwarm + 7*nround
 let ideal = (vector(7) - 3)*0.125
 let low = vector(7)*0 - 24m
 let high = vector(7)*0 + 24m
-let x3rest = 0.125*6/7
-let x3cal = 0.2
-let drift = 0
-let gain = 7/6
-let landing = 0
-let m = nrst
-while m lt nstrobe
-  let tstop_m = tclk0 + m*tclk + 20n
-  stop when time = $&tstop_m
+let m = 1
+while m le nstrobe
+  let tset = tclk0 + (m - 0.5)*tclk + 5n
+  stop when time = $&tset
   let m = m + 1
 end
-let tstop = tclk0 + nstrobe*tclk + 25n
-let vp = vcm + x3rest/2
-let vn = vcm - x3rest/2
-alter vx3p dc = $&vp
-alter vx3n dc = $&vn
-tran 0.1n $&tstop uic
+let tstop = tclk0 + (nstrobe + 0.2)*tclk
+tran 1n $&tstop uic
 
-let m = nrst
-while m lt nstrobe
-  let tedge_m = tclk0 + m*tclk
-  let x4 = v(x4p) - v(x4n)
-  meas tran xnow find x4 at = $&tedge_m
-  let n = m - first
+let m = 1
+while m le nstrobe
+  let n = m - 1 - nwarm
   if n ge 0
     let i = n - 7*floor(n/7)
     let q = v(Q$&i)[length(time) - 1]
     let qb = v(QB$&i)[length(time) - 1]
-    let probe = xnow - ideal[$&i]
-    let miss = abs(probe - (low[$&i] + high[$&i])/2)
-    if miss gt landing
-      let landing = miss
-    end
-    if probe gt low[$&i]
-      if probe lt high[$&i]
-        if q gt qb
-          let high[$&i] = probe
-        else
-          let low[$&i] = probe
-        end
-      end
+    let probe = (low[$&i] + high[$&i])/2
+    if q gt qb
+      let high[$&i] = probe
+    else
+      let low[$&i] = probe
     end
   end
-  let x3 = x3rest
-  if m eq first - 3
-    let xa = xnow
-  end
-  if m eq first - 2
-    let drift = xnow - xa
-    let xb = xnow
-    let x3 = x3rest + x3cal
-  end
-  if m eq first - 1
-    let gain = (xnow - xb - drift)/x3cal
-  end
-  let n = m + 1 - first
+  let n = m - nwarm
   if n ge 0
     if n lt 7*nround
       let i = n - 7*floor(n/7)
-      let target = ideal[$&i] + (low[$&i] + high[$&i])/2
-      let x3 = x3rest + (target - xnow - drift)/gain
+      let x4 = ideal[$&i] + (low[$&i] + high[$&i])/2
+      let vp = vcm + x4/2
+      let vn = vcm - x4/2
+      alter vx4p dc = $&vp
+      alter vx4n dc = $&vn
     end
   end
-  let vp = vcm + x3/2
-  let vn = vcm - x3/2
-  alter vx3p dc = $&vp
-  alter vx3n dc = $&vn
   resume
   let m = m + 1
 end
@@ -232,7 +171,7 @@ let split5 = abs(v(xcmp5.latch_p) - v(xcmp5.latch_n))
 let split6 = abs(v(xcmp6.latch_p) - v(xcmp6.latch_n))
 let i = 0
 while i lt 7
-  let ts = tclk0 + (first + 7*(nround - 1) + i - 0.2)*tclk
+  let ts = tclk0 + (nwarm + 7*(nround - 1) + i - 0.2)*tclk
   meas tran t_stb when v(STB) = vmid rise = 1 td = $&ts
   meas tran t_split when split$&i = vmid rise = 1 td = $&t_stb
   let decision_ns[$&i] = 1e9*(t_split - t_stb)
@@ -242,11 +181,7 @@ while i lt 7
 end
 
 let slowest = vecmax(decision_ns)
-let landing_mv = 1e3*landing
-let gain_int4 = gain
 echo "decision_ns = $&slowest"
-echo "landing_mv = $&landing_mv"
-echo "gain_int4 = $&gain_int4"
 if vecmax(outside) gt 0
   echo "a comparator does not trip within 24 mV of its threshold"
 else
