@@ -934,6 +934,156 @@ its φ2 search from the φ1 point, and the trial then ran through (65.09°,
 CM 46.08° at fast_cold). On the circuit as built the margins did not move
 (ota3_ac at fast_cold, 65.09° and CM 64.20° before and after).
 
+2.50 INT1 tracks and array redrawn
+----------------------------------
+
+The drawn INT1 of the second build ran its 43 M3 tracks over the full
+cell width at 1 µm pitch, placed the capacitor array far from the
+switches, and gave partner nets different neighbours (R33). Its array of
+4 pF units was ringed by dummies but not common-centroid (R34). The
+redraw (layout/ilosa_int1.tcl) mirrors the P and N halves about one axis,
+cuts each track to the span of its pins, puts the clocks on their own bus
+between VSS shields, and places the array beside the switches and ota1.
+The array uses 2 pF units, two Cs1 and ten Ci1 a side, with each side's
+Cs1 pair on the diagonal at the centre, the Ci1 units in point-symmetric
+pairs and 24 dummies with both plates on VSS, so Cs1/Ci1 stays exact. The
+cell shrank from 957 × 402 µm to 946 × 326 µm, and its wiring capacitance
+from 7.03 to 5.15 pF. The table compares the couplings of the merged
+extractions, before (commit 804890c) and after, in fF.
+
+===============================  ===========  =========
+Coupling                         Before       After
+===============================  ===========  =========
+BSP to BSN                       140.0        1.5
+BSP / BSN to all clocks          74.9 / 139.4 7.8 / 7.8
+SUMP to SUMN                     183.5        22.0
+SUMP / SUMN to all clocks        136.2 / 5.1  3.0 / 3.0
+OUTP to OUTN                     262.9        13.5
+OUTP / OUTN to all clocks        138.0 / 9.3  7.1 / 7.1
+INP to INN                       130.7        0.0
+INP / INN to all clocks          133.1 / 133.1 3.0 / 3.0
+CBN to CMFB / CBP to CMFB        66.3 / 2.0   0.6 / 0.6
+SUMN to OUTN / SUMP to OUTP      43.6 / 3.0   2.7 / 2.9
+OUTN to BSP / OUTP to BSN        71.0 / 5.3   0.2 / 0.2
+===============================  ===========  =========
+
+Every partner net now carries the same total capacitance within 0.5%
+(the summing nodes 581.2 and 580.5 fF, against 631.6 and 709.8 fF
+before). The summing nodes carry 341 fF each to the VSS shields, against
+99 and 190 fF. DRC, LVS and pex pass on INT1 and ota1 (signoff run
+signoff/ilosa_int1.toml --only drc,lvs,pex), and the merged extraction
+holds 46 MOS (243 fingers, 8 shorted dummies dropped) and 528
+capacitors.
+
+2.51 ota1 redrawn
+-----------------
+
+ota1's input pair was an ABBA row, but each half and each dummy sat in
+its own guard ring, the loads were ABAB and the track order was not
+mirrored (R35). The redraw puts the pair and its dummy end fingers in one
+ring, the loads in ABBA order, and mirrors the tracks. The couplings of
+the merged extraction (fF, before and after):
+
+======================  ===========  ===========
+Coupling                Before       After
+======================  ===========  ===========
+X1 to OUTP / X2 to OUTN 8.9 / 8.9    41.5 / 41.4
+X1 to OUTN / X2 to OUTP 0.7 / 76.4   0.9 / 1.8
+X1 to X2                84.2         9.4
+======================  ===========  ===========
+
+The schematic draws the fixed tail as 10 µm fingers and the layout as
+wider ones. LVS compares the total width only, so the bias diode MB is
+not a unit of the drawn tail, and the tail current differs from the
+schematic's ratio by the width effect of the finger size.
+
+2.52 int1_settle measured during power-up
+-----------------------------------------
+
+int1_settle ran without the VCM start-up pull that section 2.46 placed in
+int3_settle, so VCM still sat at 0.35 to 0.9 V when the step came. With
+the DC-coupled class-AB ota1 of section 2.53 this held INT1's output
+common mode at 0.25 to 0.5 V, both output devices on and 17.7 mA from
+VDDA until about 1.3 µs, and the bench read 17.6% (slow_hot) and 39.2%
+(slow_cold) of the step left, with steps of 0.49 and 0.66 V against
+0.40 V. The figures of the second build (0.87% and 0.54%) were read in
+the same state: its ota1's class-AB gate bias had not settled either
+(G7 at 1.60 V against about 2.1 V), and the leak sweep of section 2.29
+carries the same fault. The bench now places the start-up pull and 12
+reset periods, loads the spare bias outputs with ota3 as the macro does,
+and prints INT1's output common mode one period before the step
+(cm_offset_mv) and its drift over that period (cm_drift_mv). Its
+reference is x1 at the end of the same step with φ2 held for six more
+periods (about 1 µs), so a slow tail still moving when INT2 samples
+counts as error. The second run doubles the bench's time, so it has 60
+minutes.
+
+2.54 Noise read from each device
+--------------------------------
+
+The noise bench took the opamp share as the total less the theoretical
+kT/C, with noiseless pin resistors, while the simulated passive noise is
+only 72 to 79% of kT/C (R27). The pin resistors are now noisy, as the
+whole-macro testbench drives the pins, and scripts/noise_budget.py reads
+each device's share from the same .noise run and sums it by instance
+(tests/test_noise_budget.py, with a known RC case in tests/cases). INT2
+takes its reference charge from three of Cs2's six units, as INT1 shares
+Cs1, so Cb2's 3 pF leaves the summing node and INT2's kT/C falls from
+10.8 to 8.8 µV at fast_cold. A scratch bench of INT2 with the real phase
+path, bias, VCM and its loads, driven by ±0.3 V steps of x1 at tt,
+fitted x2 += 0.37447 x1 − 0.18738 y1 (3/8 and 3/16 within 0.14%) over 11
+periods, before the switch change below.
+
+With these changes the build read 24.89 µV with INT1 extracted and
+25.48 µV on the schematic at fast_cold and 105 C. Scratch variants at
+fast_cold on the schematic showed that ota2's bias (+15%) and the Miller
+capacitors (×1.5) barely move the noise that the next stage samples, and
+that flicker noise adds under 1 µV². What INT2 and INT3 sample in φ1 is
+the wideband output noise of the driving opamp, up to its output pole.
+The x1 switches of INT2 are now 3 and 6 µm (15 and 30 µm before) and its
+top-plate switch 30 µm (90 µm), and the x2 switches of INT3 3 and 6 µm
+(20 and 40 µm), which puts the sampling pole below the driver's
+bandwidth. At fast_cold on the schematic the ota1 share sampled by INT2
+fell from 60.2 to 27.1 µV² and the ota2 share sampled by INT3 from 12.0
+to 4.2 µV², while the passive share of INT2 in φ1 rose from 18.8 to
+31.6 µV². The change costs no power and adds no device. It also raised
+ota1's φ1 margin from 66.1° to 75.2° and ota2's from 85.2° to 94.6° at
+tt, since the switch resistance isolates the sampling capacitors.
+
+2.55 ota3 Miller capacitor raised for noise
+-------------------------------------------
+
+A first noise trial also raised ota3's Miller capacitor from 3 to
+4.5 pF. INT3 then left 0.226% of its step at slow_cold (int3_settle,
+limit 0.2%). The capacitor is back at 3 pF, and the smaller x2 switches
+of INT3 took over its share of the noise. int3_settle then read 0.090% at
+slow_cold.
+
+2.56 Flash bench driven by INT4
+-------------------------------
+
+R29 asks the flash bench to drive x4 from INT4 rather than from 50 Ω and
+2 pF. A version that steered INT4 onto each threshold by its inputs gave
+no figure at tt: it predicts the next x4 from one gain and one drift
+measured early, and the jumps between comparators (up to 0.75 V of x4)
+landed up to 35 mV off, wider than its ±24 mV bracket, so the bracket
+never narrowed. The bench keeps its 50 Ω drive in this build. Probing the
+comparators in threshold order, so that each step is small, or updating
+the gain and drift after every landing, would fix the search.
+
+2.57 Stacked bias units and the device count
+--------------------------------------------
+
+The shared Cb2 of section 2.54 gives the reference half of Cs2 its own
+CMOS x1 switch, two MOS more, and the class-AB control of section 2.53
+three more, against the limit of 800 MOS in the macro run (798 before).
+IB4 (1.7 µA to INT4) came from six 2 µm units in series, and it is now
+one 2/11 µm device, five MOS fewer. Operating points of both forms from
+the same 10 µA diode gave 1.67 to 1.69 µA stacked and 1.64 to 1.82 µA
+single (ss −40 C to ss 125 C), and bias_start read IB4 1.67 µA at
+fast_cold. ota3_ac at fast_cold read 65.28° and CM 62.84°, against 65.09°
+and 64.20° before.
+
 3. Departures from the architecture
 ===================================
 

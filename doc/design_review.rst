@@ -324,9 +324,14 @@ covers it.
      - The noise bench took the opamp share as the total less the
        theoretical kT/C, with noiseless pin resistors.
      - high
-     - Passive share from the same network and run, INT2's reference
-       capacitor shared with Cs2 (not built yet).
-     - input_noise on both views (pending).
+     - Noisy pin resistors and every device's share read from the same
+       run (scripts/noise_budget.py), INT2's reference charge from three
+       of Cs2's six units, and the x1 and x2 sampling switches of INT2
+       and INT3 narrowed so that their pole sits below the driving
+       opamp's bandwidth (design notes section 2.54).
+     - input_noise at every corner in CI (extracted INT1); the
+       schematic run at fast_cold and the cross_cold runs are recorded
+       in design notes sections 2.54 and 7.
    * - R28
      - The opamps of INT3 and INT4 had no stability bench.
      - medium
@@ -339,9 +344,12 @@ covers it.
      - Benches stood in for the circuit: an ideal bias in ota1_ac, a flash
        driven from 50 Ω, ota2 as the spare bias load of int1_settle.
      - medium
-     - The real bias, INT4 and the macro's loads. ota1_ac now takes the
+     - The real bias, INT4 and the macro's loads. ota1_ac takes the
        bias block and INT1's own network with INT2 as built (design notes
-       section 9); the flash and int1_settle are not rebuilt yet.
+       section 9). int1_settle places the VCM start-up, loads the spare
+       bias outputs with ota3 and takes its reference after a 1 µs φ2
+       (section 2.52). The flash bench driven by INT4 gave no figure, so
+       the flash row keeps its 50 Ω drive (section 2.56).
      - The same rows, rerun: ota1_ac at all four corners in the macro's
        configuration; the block's own configuration keeps a plain deck at
        the rated 10 µA bias, its copy of INT1 brought back to the
@@ -375,19 +383,25 @@ covers it.
        different neighbours.
      - high
      - A compact, mirrored floorplan with short tracks and a shielded
-       clock bus (not built yet).
-     - int1_settling on the extracted INT1 (pending).
+       clock bus (design notes section 2.50, couplings compared pair by
+       pair).
+     - int1_settling on the extracted INT1 at both slow corners
+       (signoff/ilosa_int1.toml).
    * - R34
      - The INT1 array was not common-centroid.
      - medium
-     - Both sides on one centroid (not built yet).
-     - The layout picture and the extracted couplings.
+     - 2 pF units, each side's Cs1 pair on the diagonal at the centre
+       and the Ci1 units in point-symmetric pairs (design notes section
+       2.50).
+     - The layout picture in the README and the extracted couplings in
+       the design notes.
    * - R35
      - ota1's dummies sat in rings of their own, its loads were ABAB, its
        track order not mirrored, and its gain row ran at tt alone.
      - medium
-     - Dummies as end fingers, ABBA loads, a mirrored track order (not
-       built yet). The locked gain row names all four corners.
+     - Dummies as end fingers in the pair's ring, ABBA loads, a mirrored
+       track order (design notes section 2.51). The locked gain row
+       names all four corners.
      - ota1_dc_gain in signoff/ilosa_ota1.toml at every corner and seed.
 
 5. Findings of the review of the revised plan
