@@ -114,11 +114,11 @@ track_set lower 18.0 {CMFB VCP CMREF Z1 OUTP G7 X1 SM X2 G8 OUTN Z2 IB VSS}
 
 set x 0.0
 foreach {name w l nf g d s set} {
-  MB    10  1   1  IB    IB   VDDA upper
-  MBN   10  1   1  IB    CMREF VDDA upper
-  MCD   10  1   1  VCP   VCP  VDDA upper
-  MT2   20  1   3  VCP   TAIL VDDA upper
-  MT1   25  1   14 IB    TAIL VDDA upper
+  MB    10     1   1  IB    IB   VDDA upper
+  MBN   10     1   1  IB    CMREF VDDA upper
+  MCD   10     1   1  VCP   VCP  VDDA upper
+  MT2   20     1   3  VCP   TAIL VDDA upper
+  MT1   22.15  1   14 IB    TAIL VDDA upper
 } {
   set x [fet pmos $name $x $ypc $w $l $nf $g $d $s $set down]
 }
@@ -166,13 +166,13 @@ set x 0.0
 foreach {name w l nf g d s set} {
   MNR   5   4   1  CMREF CMREF VSS lower
   MCS   5   4   1  CMFB  VCP  VSS  lower
-  MCM   7   4   1  CMREF SM   VSS  lower
-  DN1   10  4   1  VSS   VSS  VSS  lower
-  M3A   10  4   5  CMREF X1   VSS  lower
-  M4A   10  4   5  CMREF X2   VSS  lower
-  M4B   10  4   5  CMREF X2   VSS  lower
-  M3B   10  4   5  CMREF X1   VSS  lower
-  DN2   10  4   1  VSS   VSS  VSS  lower
+  MCM   10  4   1  CMREF SM   VSS  lower
+  DN1   9   4   1  VSS   VSS  VSS  lower
+  M3A   9   4   5  CMREF X1   VSS  lower
+  M4A   9   4   5  CMREF X2   VSS  lower
+  M4B   9   4   5  CMREF X2   VSS  lower
+  M3B   9   4   5  CMREF X1   VSS  lower
+  DN2   9   4   1  VSS   VSS  VSS  lower
   M9    10  1   1  X2    G7   VSS  lower
   M5    10  1   16 X1    OUTP VSS  lower
   M6    10  1   16 X2    OUTN VSS  lower

@@ -52,12 +52,12 @@ T {unit diode for the steered tail half} 1240 240 0 0 0.15 0.15 {}
 T {----------------------------------------
 Input stage
 ----------------------------------------} 0 480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=350u ng=35 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MT1 l=1u w=310.1u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 570 0 0 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {fixed tail part, 35 units; with MT2 at rest it balances the 40 load units at the loads' drain voltage} 40 640 0 0 0.15 0.15 {}
+T {fixed tail part, 31 units; with MT2 at rest it balances the 36 load units at the loads' drain voltage} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MT2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 630 0 0 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 280 600 0 0 {name=l26 sig_type=std_logic lab=VCP}
@@ -69,20 +69,20 @@ C {lab_pin.sym} 620 630 0 0 {name=l29 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 580 600 0 0 {name=l30 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 620 570 0 0 {name=l31 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 600 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {near weak inversion for gm1, 2.7 mS} 640 640 0 0 0.15 0.15 {}
+T {near weak inversion for gm1, 2.5 mS} 640 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M2 l=0.5u w=800u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 630 0 0 {name=l33 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 880 600 0 0 {name=l34 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 920 570 0 0 {name=l35 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 600 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {matched to M1} 940 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M3 l=4u w=90u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 600 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {load, 20 times MNR, sets 200 uA per side; long and narrow for a low gm against the input pair} 1240 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=4u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {load, 18 times MNR, sets 180 uA per side; long and narrow for a low gm against the input pair} 1240 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=M4 l=4u w=90u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l41 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1480 600 0 0 {name=l42 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 1520 630 0 0 {name=l43 sig_type=std_logic lab=VSS}
@@ -159,12 +159,12 @@ C {lab_pin.sym} 280 1400 0 0 {name=l74 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 320 1430 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1400 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {matched to M9} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MCM l=4u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MCM l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l77 sig_type=std_logic lab=SM}
 C {lab_pin.sym} 580 1400 0 0 {name=l78 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 620 1430 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {1.4 MNR units, 14 uA shared by M11 and M12. It also keeps M7 and M8 on
+T {2 MNR units, 20 uA shared by M11 and M12. It also keeps M7 and M8 on
 when X1 and X2 sit low at power-up, so the common-mode loop cannot rest
 with both output devices off} 640 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RM1 w=0.5u l=48u model=rppd body=IB spiceprefix=X b=0 m=1}
