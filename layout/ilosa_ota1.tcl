@@ -166,7 +166,7 @@ set x 0.0
 foreach {name w l nf g d s set} {
   MNR   5   4   1  CMREF CMREF VSS lower
   MCS   5   4   1  CMFB  VCP  VSS  lower
-  MCM   10  4   1  CMREF SM   VSS  lower
+  MCM   12  4   1  CMREF SM   VSS  lower
   DN1   9   4   1  VSS   VSS  VSS  lower
   M3A   9   4   5  CMREF X1   VSS  lower
   M4A   9   4   5  CMREF X2   VSS  lower

@@ -159,12 +159,12 @@ C {lab_pin.sym} 280 1400 0 0 {name=l74 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 320 1430 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1400 0 0 {name=l76 sig_type=std_logic lab=VSS}
 T {matched to M9} 340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MCM l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=MCM l=4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l77 sig_type=std_logic lab=SM}
 C {lab_pin.sym} 580 1400 0 0 {name=l78 sig_type=std_logic lab=CMREF}
 C {lab_pin.sym} 620 1430 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {2 MNR units, 20 uA shared by M11 and M12. It also keeps M7 and M8 on
+T {2.4 MNR units, 24 uA shared by M11 and M12. It also keeps M7 and M8 on
 when X1 and X2 sit low at power-up, so the common-mode loop cannot rest
 with both output devices off} 640 1440 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 1400 0 0 {name=RM1 w=0.5u l=48u model=rppd body=IB spiceprefix=X b=0 m=1}
