@@ -1018,6 +1018,53 @@ periods (about 1 µs), so a slow tail still moving when INT2 samples
 counts as error. The second run doubles the bench's time, so it has 60
 minutes.
 
+2.53 DC-coupled class-AB output of ota1
+---------------------------------------
+
+ota1's output PMOS devices took their gates through capacitors with
+leaks of about 150 kΩ, a pole-zero pair inside the loop band (R26). Each
+pull-up (M7, M8) is now a 9:1 mirror of a diode (M11, M12) whose current
+a cross driver (M9, M10) takes from the opposite first-stage output, so
+the pull-up follows the signal without a capacitor in its path. Their
+quiescent current comes from MCM, a copy of the CMREF diode, split
+between the two diodes through RM1 and RM2, and the output stage settles
+near 20 times that share whatever VDDA.
+
+The first cut, with MCM at 7 µm, passed every check of its own
+configuration, but INT1 rang at about 20 MHz after the φ2 kick and left
+12.7% of its step at slow_hot (scratch int1_settle with VCM settled),
+although its small-signal margin in φ2 was 80°. The output NMOS devices
+sat near threshold at about 150 µA a side, and when x1 first jumped
+0.36 V the wrong way each side's NMOS and its cross driver cut off in
+turn. MCM at 10 µm settled slow_hot (53.4 ns) but still left 2.65% at
+slow_cold, where MCM's share follows the low bias to 0.7 of its typical
+current. MCM is now 12 µm, and the fixed tail and the loads are a tenth
+smaller (31 and 36 units, against 35 and 40), which the GBW allowed
+(40.1 against 43.0 MHz at tt, 36 MHz aimed). Small-signal runs gave no
+sign of a doublet: from 100 kHz to 10 MHz the loop gain of ota1_ac falls
+at 19.6 to 20.0 dB a decade with its phase falling monotonically.
+
+The table gives ota1_ac in the macro's configuration (INT1 and ota1
+extracted, signoff sim on the merged build) and int1_settle at the slow
+corners (signoff/ilosa_int1.toml, INT1 and ota1 extracted).
+
+===========  ================  ==========  ==========  ===========
+Corner       PM φ1 / φ2        CM PM       Supply      int1_settle
+===========  ================  ==========  ==========  ===========
+tt           102.5° / 102.3°   78.0°       1.069 mA
+fast_cold    97.9° / 99.8°     77.4°       1.125 mA
+slow_hot     106.6° / 103.2°   78.7°       1.093 mA    63.96 ns   
+slow_cold    104.2° / 102.6°   78.3°       0.752 mA    62.33 ns   
+===========  ================  ==========  ==========  ===========
+
+ota1 draws 1.069 mA at tt against 0.812 mA before, about 0.85 mW more
+than the 0.2 mW that the plan gave the class-AB control, because its
+quiescent current must be large at tt to be large enough at slow_cold. A
+sink that tracks the bias less, such as a poly resistor from SM to VSS
+that follows VDDA, would allow a smaller one at tt, and was not tried.
+The control also adds noise (section 2.58). The merged ota1 holds 20
+MOS, three more than before.
+
 2.54 Noise read from each device
 --------------------------------
 
@@ -1083,6 +1130,53 @@ the same 10 µA diode gave 1.67 to 1.69 µA stacked and 1.64 to 1.82 µA
 single (ss −40 C to ss 125 C), and bias_start read IB4 1.67 µA at
 fast_cold. ota3_ac at fast_cold read 65.28° and CM 62.84°, against 65.09°
 and 64.20° before.
+
+2.58 Noise of the class-AB control
+----------------------------------
+
+Before the class-AB control of section 2.53 and the INT1 redraw were
+merged, the noise bench read 24.41 µV at fast_cold and 105 C with INT1
+extracted, 24.99 µV with the schematics, and 24.27 µV at cross_cold
+(section 2.54). On the merged build it reads 23.70 µV at the slow
+corners, 25.74 µV at tt and 27.46 µV at fast_cold with INT1 extracted
+(signoff sim signoff/ilosa.toml noise, 105 C), and ota1's share at
+fast_cold rose from 12.70 to 17.52 µV. The per-device shares at fast_cold
+put 108 µV² of the 754 µV² in the four devices of the control (the diodes
+M11 and M12 and the cross drivers M9 and M10): their current noise
+reaches the output through the 9:1 mirrors, and INT1 samples it up to
+its loop bandwidth. Without them the figure would be 25.4 µV, so the
+smaller tail (gm1 about 7% lower) and the redrawn array carry the rest.
+Longer diodes with the same mirror ratio, or a degenerated mirror, would
+cut the control's share, and neither was tried in this build. input_noise
+stays pending with these figures.
+
+2.59 Output common mode after the redraw
+----------------------------------------
+
+With INT1 redrawn (section 2.50) INT1's output common mode one period
+before the step of int1_settle reads −5.5 mV at both slow corners, against
++69 to +74 mV with the old layout and the same ota1 (scratch runs on the
+branch of section 2.53). On the schematic at tt it read −12.6 mV, and a
+CMFB sampling capacitor of four times the area moved it to +13.5 mV, so
+charge on the CMFB node, which the old tracks coupled to the clocks, set
+the old offset. 72-period macro runs at 0.3141 FS (scratch copy of the
+mod_dc command, means over the last 24 period ends) on the merged build
+gave these end-of-φ2 offsets in mV.
+
+===========  ======  ======  ======  ======  ==========  =========
+Corner       INT1    INT2    INT3    INT4    VCM error   Power
+===========  ======  ======  ======  ======  ==========  =========
+tt           +10.6   +13.8   −12.4   −5.6    6.7 mV      9.58 mW
+fast_cold    +2.6    +5.4    −35.5   −19.6   4.2 mV      10.73 mW
+slow_hot     +5.5    +23.2   +2.9    +9.0    8.3 mV      9.06 mW
+slow_cold    +12.7   +20.7   −9.4    −6.5    8.3 mV      6.39 mW
+===========  ======  ======  ======  ======  ==========  =========
+
+INT1 and INT4 are now within 20 mV at every corner, but INT3 at fast_cold
+and INT2 at both slow corners are not, so cm_offset stays pending. The
+power at tt, 9.58 mW at 0.3141 FS, leaves 0.42 mW below the 10 mW of
+analog_power, short of the 0.5 mW margin that the plan keeps, mainly
+because of ota1's quiescent current (section 2.53).
 
 3. Departures from the architecture
 ===================================
@@ -1673,33 +1767,35 @@ reference fast_cold +0.5    +89.9   +13.1   -13.6   -42.0
 −40 C, VDDA 3.6 V, VDDD 1.08 V, res and cap bcs) and cross_hot (ff, 105 C,
 VDDA 3.0 V, VDDD 1.08 V, res and cap wcs), with ota1 and INT1 extracted and
 the other blocks from the schematic. The table gives the runs of this
-build (signoff sim benches/crossings.toml BENCH --samples 0), with ota1's
-16 µm bias leaks (section 2.29).
+build (signoff sim benches/crossings.toml BENCH --samples 0): ota1_ac,
+int1_settle and noise on the merged build, and ota2_ac, ota3_ac,
+int3_settle and bias_start on the build before ota1's class-AB control
+was merged, which those benches do not hold apart from ota1 as a bias
+load. The flash bench and its comparators did not change, and it was not
+run again (11.25 and 5.25 mV in the runs of the previous build).
 
 ===========  ==========  ===========================================
 Bench        Crossing    Result
 ===========  ==========  ===========================================
-ota1_ac      cross_cold  84.1 dB, PM 76.2°, CM PM 87.4° (met)
-ota1_ac      cross_hot   83.8 dB, PM 79.2°, CM PM 88.3° (met)
-ota2_ac      cross_cold  81.9 dB, PM 101.0°, CM PM 87.4° (met, run
-                         before section 2.29, ota2 is unchanged)
-ota2_ac      cross_hot   84.0 dB, PM 111.2°, CM PM 89.3° (met, as above)
-int1_settle  cross_cold  not settled inside φ2, 0.18% of the step left
-                         (missed, as at the locked slow corners)
-int1_settle  cross_hot   not settled inside φ2, 0.23% left (missed)
-int3_settle  cross_cold  0.169% (met, limit 0.2%)
-int3_settle  cross_hot   0.009% (met)
-flash        cross_cold  11.25 mV (met)
-flash        cross_hot   5.25 mV (met)
-noise        cross_cold  25.45 µV at 105 C (missed)
-noise        cross_hot   22.96 µV at 105 C (met)
+ota1_ac      cross_cold  85.7 dB, PM 98.7°, CM PM 77.5° (met)
+ota1_ac      cross_hot   85.1 dB, PM 103.2°, CM PM 78.5° (met)
+ota2_ac      cross_cold  83.9 dB, PM 88.7°, CM PM 85.0° (met)
+ota2_ac      cross_hot   84.0 dB, PM 94.8°, CM PM 86.7° (met)
+ota3_ac      cross_cold  PM 65.2°, CM PM 64.2°, worse of INT3 and INT4
+                         in both phases (met)
+ota3_ac      cross_hot   PM 68.7°, CM PM 67.8° (met)
+int1_settle  cross_cold  42.8 ns, 0.009% of the step left (met)
+int1_settle  cross_hot   63.4 ns, 0.025% left (met)
+int3_settle  cross_cold  0.175% (met, limit 0.2%)
+int3_settle  cross_hot   0.006% (met)
+noise        cross_cold  26.91 µV at 105 C (missed)
+noise        cross_hot   24.55 µV at 105 C (met)
 bias_start   both        10.57 to 10.82 µA, both ramps (met)
 ===========  ==========  ===========================================
 
-The noise runs used ota1's 4 µm leaks; the 16 µm leaks moved the
-noise at fast_cold by 0.04 µV (section 2.29). The two misses are those of the
-rows int1_settling and input_noise at the locked corners, and they stay
-in the pending list under the key crossings until those rows are met.
+The miss is that of input_noise at the locked corners (section 2.58),
+and it stays in the pending list under the key crossings until that row
+is met.
 
 8. Open observations
 ====================

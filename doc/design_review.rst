@@ -318,8 +318,12 @@ covers it.
      - ota1's class-AB gates are fed through capacitors and leaks, a
        pole-zero pair inside the loop bandwidth.
      - high
-     - A DC-coupled class-AB control (not built yet).
-     - int1_settling on the extracted INT1 (pending).
+     - A DC-coupled class-AB control: each pull-up a 9:1 mirror of a
+       diode fed by a cross driver from the opposite first-stage output,
+       its quiescent current from MCM (design notes section 2.53). The
+       settling reference is x1 after a 1 µs φ2 (section 2.52).
+     - int1_settling on the extracted INT1 at both slow corners (63.96
+       and 62.33 ns, signoff/ilosa_int1.toml) and at both crossings.
    * - R27
      - The noise bench took the opamp share as the total less the
        theoretical kT/C, with noiseless pin resistors.
@@ -359,10 +363,10 @@ covers it.
        common mode 60 to 67 mV above it.
      - medium
      - VCM divider units six times as wide, 2.1 kΩ (design notes
-       section 2.47). The output common modes swing by 0.1 to 0.25 V
-       within each period and are not yet within 20 mV at the end of φ2
-       (section 2.48).
-     - Rows vcm_accuracy (mod_dc.vcm_error_mv, 2.0 to 5.4 mV in 72-period
+       section 2.47). The INT1 redraw took INT1's offset from +64 to
+       +10.6 mV at tt (section 2.59), but INT3 at fast_cold and INT2 at
+       the slow corners are still outside 20 mV at the end of φ2.
+     - Rows vcm_accuracy (mod_dc.vcm_error_mv, 4.2 to 8.3 mV in 72-period
        runs) and cm_offset (mod_dc.cm_offset_mv, pending) at every mod_dc
        run.
    * - R31
@@ -439,9 +443,11 @@ table keeps what it found.
      - A class-A ota1 output would need about 2 mA, and the power left
        was given out twice.
      - high
-     - A DC-coupled class-AB control only, with the power left split
-       (not built yet).
-     - analog_power.
+     - A DC-coupled class-AB control only (design notes section 2.53). Its
+       quiescent current must hold at slow_cold, so ota1 draws 1.069 mA
+       at tt, about 0.85 mW more, and the noise fix used no power.
+     - analog_power: 9.58 mW at tt in a 72-period run (section 2.59),
+       0.42 mW below the limit, short of the 0.5 mW margin.
    * - R39
      - Moving the 0.3141 FS residual off CI would let a dead stage 2 pass
        at the other corners.

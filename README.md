@@ -32,19 +32,18 @@ restarts from its saved node voltages where ngspice stops. Stage 2 is reset
 after an overload by two comparators on x4 at ±1 V. The real-number model,
 the trim register with its make target and the logic flow come next.
 Every row that is not met yet, and every part that is not built yet, is
-listed in `signoff/pending` with its figure and reason. The clean-clone
-CI run of commit f8d0306, whose macro runs take the clock written out
-period by period (design notes section 2.42), ended SIGNOFF PASS on
-ilosa_ota1, SIGNOFF OPEN on ilosa_int1 and SIGNOFF FAIL on ilosa only
-because residual_every_corner, still on the pending list, was met; that
-row has left the list since. The clean-clone CI run of commit f9f28d9,
-made while other simulations shared the machine, took 146 minutes. It
-ended SIGNOFF PASS on ilosa_ota1 and SIGNOFF OPEN on ilosa_int1, but one
-test failed (the restart bench at the first build's step settings ran past
-its 40-minute limit) and ilosa ended SIGNOFF FAIL, because the mod_dc runs
-at slow_cold and ±0.5 FS ran past their 126 minutes and int1_settle at
-slow_cold past its 30. The other ten mod_dc runs matched those of commit
-f8d0306. The restart benches have 80 minutes since.
+listed in `signoff/pending` with its figure and reason.
+
+In this build ota1's output pull-ups take a DC-coupled class-AB control,
+INT1 is redrawn with mirrored halves, short tracks, a shielded clock bus
+and a common-centroid array, and INT2 takes its reference charge from half
+of its sampling capacitor. INT1 now settles within 70 ns on its extraction
+at both slow corners, and its output common mode sits within 13 mV of VCM
+at every corner. The class-AB control costs ota1 about 0.26 mA at tt and
+adds noise, so input_noise is missed at tt and fast_cold (25.74 and
+27.46 µV) and analog_power has 0.42 mW left below its limit at tt (design
+notes sections 2.53, 2.58 and 2.59). The earlier clean-clone CI runs are
+recorded in design notes section 6.6.
 
 ## 2. Results
 
@@ -52,29 +51,37 @@ The table lists the figures of the current build. Each names the bench
 that made it (`signoff sim signoff/ilosa.toml BENCH --corner CORNER`) and its
 view: ota1 and INT1 are extracted, the other blocks are schematics.
 
-| Row | Limit | Figure | Run and view |
-|---|---|---|---|
-| ota1_dc_gain | ≥ 72 dB | 83.60 to 85.90 dB; 84.20 to 84.48 dB over 8 seeds at tt | ota1_ac in INT1's own network, INT1 extracted, 4 corners without mismatch (signoff sim, design notes section 9) |
-| ota1_phase_margin | ≥ 60° | 64.2° worst (fast_cold, φ1) | ota1_ac, as above |
-| ota1_cm_phase_margin | ≥ 45° | 77.3° worst (fast_cold) | ota1_ac, as above |
-| ota2_phase_margin | ≥ 60° | 74.1° worst (fast_cold, φ1) | ota2_ac in INT2's own network with INT3 and cmp1 as load, 4 corners, schematic (signoff sim, design notes section 9) |
-| ota2_cm_phase_margin | ≥ 45° | 82.2° worst (fast_cold) | ota2_ac, as above |
-| ota3_phase_margin | ≥ 60° | 65.1° worst (fast_cold, INT4 in φ1) | ota3_ac, INT3 and INT4 in both phases, 4 corners, schematic (signoff sim, design notes section 9) |
-| ota3_cm_phase_margin | ≥ 45° | 64.2° worst (fast_cold, INT4 in φ1) | ota3_ac, as above |
-| int1_settling | ≤ 70 ns | not settled inside φ2 at either slow corner (0.87% and 0.54% of the step left), pending | int1_settle, INT1 extracted, DAC select driven by cmp1 |
-| int3_settling (project) | ≤ 0.2% | 0.021% (slow_hot), 0.082% (slow_cold) | int3_settle, schematic |
-| flash_threshold (project) | ≤ 15 mV | 11.25 mV (slow_cold); 3.75 tt, 9.75 slow_hot, 0.75 fast_cold | flash, nominal, schematic |
-| input_noise | ≤ 25 µV | 22.8 (slow corners), 24.1 (tt), 25.6 µV (fast_cold, pending) | noise at 105 C, INT1 extracted, estimate from .noise and kT/C |
-| bias_startup | 5 to 20 µA | 7.6 to 11.1 µA | bias_start, 4 corners, 10 ns and 100 µs ramps |
-| function_typical | ≤ 0.02% FS rms | 0.0016% at tt | mod_dc at tt, 0.3141 FS, INT1 and ota1 extracted |
-| dc_tracking | ≤ 1% FS | 0.0001 to 0.427% (fast_cold +0.5 FS) | mod_dc, 4 corners at ±0.5 FS, INT1 and ota1 extracted |
-| analog_power | ≤ 10 mW | 8.73 mW at −0.5 and +0.5 FS | mod_dc at tt, ±0.5 FS |
-| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0016% (tt), 0.0023% (fast_cold), 0.0025% (slow_cold), 0.0012% (slow_hot) | mod_dc, 4 corners at 0.3141 FS |
-| stage2_recovery | ≤ 40 periods | 19 periods at slow_cold, design notes section 6.6 | mod_overload at slow_cold (make overload), outside CI |
+| Row | Limit | tt | fast_cold | slow_hot | slow_cold | Run and view |
+|---|---|---|---|---|---|---|
+| ota1_dc_gain | ≥ 72 dB | 85.73 to 85.92 dB | 85.24 to 85.44 dB | 85.69 to 85.88 dB | 87.16 to 87.35 dB | signoff run signoff/ilosa_ota1.toml, ota1 extracted, 8 seeds a corner (A) |
+| ota1_phase_margin | ≥ 60° | 102.3° | 97.9° | 103.2° | 102.6° | ota1_ac in INT1's own network, INT1 and ota1 extracted, worse phase (B) |
+| ota1_cm_phase_margin | ≥ 45° | 78.0° | 77.4° | 78.7° | 78.3° | ota1_ac, as above (B) |
+| ota2_phase_margin | ≥ 60° | 93.7° | 86.2° | 87.4° | 94.1° | ota2_ac in INT2's own network with INT3 and cmp1 as load, schematic (C) |
+| ota2_cm_phase_margin | ≥ 45° | 86.0° | 84.5° | 87.1° | 87.2° | ota2_ac, as above (C) |
+| ota3_phase_margin | ≥ 60° | 67.5° | 65.3° | 69.0° | 67.7° | ota3_ac, worse of INT3 and INT4 in both phases, schematic (C) |
+| ota3_cm_phase_margin | ≥ 45° | 66.2° | 62.8° | 69.2° | 68.6° | ota3_ac, as above (C) |
+| int1_settling | ≤ 70 ns | | | 63.96 ns | 62.33 ns | int1_settle, INT1 and ota1 extracted, signoff run signoff/ilosa_int1.toml (D) |
+| int3_settling (project) | ≤ 0.2% | | | 0.013% | 0.085% | int3_settle, schematic (C) |
+| flash_threshold (project) | ≤ 15 mV | 3.75 mV | 0.75 mV | 9.75 mV | 11.25 mV | flash, nominal, schematic (E) |
+| input_noise | ≤ 25 µV | 25.74 µV, pending | 27.46 µV, pending | 23.70 µV | 23.70 µV | noise at 105 C, INT1 and ota1 extracted (B) |
+| bias_startup | 5 to 20 µA | 7.6 to 11.1 µA over the corners | 10.36 µA | | | bias_start, 10 ns and 100 µs ramps, schematic (E; fast_cold C) |
+| vcm_accuracy (project) | ≤ 10 mV | 6.7 mV | 4.2 mV | 8.3 mV | 8.3 mV | 72-period macro runs at 0.3141 FS, scratch copy of mod_dc (F) |
+| cm_offset (project) | ≤ 20 mV | 13.8 mV | 35.5 mV, pending | 23.2 mV, pending | 20.7 mV, pending | as above (F) |
+| function_typical | ≤ 0.02% FS rms | 0.0016% | | | | mod_dc at 0.3141 FS (E) |
+| dc_tracking | ≤ 1% FS | 0.0001 to 0.427% over the corners at ±0.5 FS | | | | mod_dc (E) |
+| analog_power | ≤ 10 mW | 9.58 mW at 0.3141 FS (F); 8.73 mW at ±0.5 FS (E) | | | | mod_dc at tt |
+| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0016% | 0.0023% | 0.0012% | 0.0025% | mod_dc at 0.3141 FS (E) |
+| stage2_recovery | ≤ 40 periods | | | | 19 periods | mod_overload, make overload, outside CI (E) |
 
-Unless a row says otherwise, the figures are from the clean-clone run of
-`signoff run signoff/ilosa.toml` on commit f8d0306, as its runs printed
-them (design notes section 6.6).
+The runs are these, all `signoff sim` unless the row says otherwise:
+(A) signoff run of signoff/ilosa_ota1.toml on the ota1 of this build;
+(B) the merged build of this change (`signoff sim signoff/ilosa.toml ota1_ac noise`);
+(C) the same build before ota1's class-AB control was merged, which these benches do not hold apart from ota1 as a bias load;
+(D) signoff run of signoff/ilosa_int1.toml on the merged build;
+(E) the clean-clone CI run of commit f8d0306, an earlier build, whose
+mod_dc figures the CI run of this build replaces (design notes section 6.6);
+(F) the scratch macro runs of design notes section 2.59 on the merged build.
+ota1 and INT1 are extracted in every run that holds them.
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
 and of the logic flow have no bench yet and are pending. As drawn, stage 2
@@ -83,8 +90,9 @@ Ge et al. figure β = 1/K is 0.167 (design notes, section 4).
 
 The INT1 layout, drawn by `make layout` from layout/ilosa_int1.tcl with
 ota1 from layout/ilosa_ota1.tcl, is shown below. The picture is generated
-from the GDS by `make picture` (layout/picture.py, KLayout). Its 4 pF Cs1
-and 20 pF Ci1 units sit in one array ringed by dummies.
+from the GDS by `make picture` (layout/picture.py, KLayout). Its 2 pF
+units (two Cs1 and ten Ci1 a side) sit in one common-centroid array
+ringed by dummies, with P and N mirrored about the cell's axis.
 
 ![INT1 layout](doc/int1_layout.png)
 
@@ -137,7 +145,7 @@ analog, with DRC, LVS and their rows on the extracted netlists).
 ## 5. Run time
 
 The whole-modulator bench mod_dc simulates 288 clock periods of the macro
-as built: 798 MOS (428 hv NMOS, 312 hv PMOS and 58 lv MOS of the phase
+as built: 798 MOS (426 hv NMOS, 314 hv PMOS and 58 lv MOS of the phase
 generator's standard cells), counted in the netlist that the runs
 simulate, with INT1 and ota1 from their merged extraction (design notes
 section 2.35). It runs gear at reltol 1e-3, trtol 20, vntol 1e-4 and
