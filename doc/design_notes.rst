@@ -1139,7 +1139,8 @@ merged, the noise bench read 24.41 µV at fast_cold and 105 C with INT1
 extracted, 24.99 µV with the schematics, and 24.27 µV at cross_cold
 (section 2.54). On the merged build it reads 23.70 µV at the slow
 corners, 25.74 µV at tt and 27.46 µV at fast_cold with INT1 extracted
-(signoff sim signoff/ilosa.toml noise, 105 C), and ota1's share at
+(signoff sim signoff/ilosa.toml noise, 105 C), 28.19 µV at fast_cold on
+the schematic (the same with --schematic), and ota1's share at
 fast_cold rose from 12.70 to 17.52 µV. The per-device shares at fast_cold
 put 108 µV² of the 754 µV² in the four devices of the control (the diodes
 M11 and M12 and the cross drivers M9 and M10): their current noise
