@@ -110,6 +110,20 @@ proc port {net set {x -2.8}} {
 # -----------------------------------------------------------------------------
 # Devices
 # -----------------------------------------------------------------------------
+# An M1 strap in line with the lower ring's top side joins the ring of the
+# device before. Returns the left edge of the next device.
+
+proc ring_strap {x yc w} {
+  global last_w
+  if {$x > 0} {
+    set ys [expr {$yc + min($w, $last_w) / 2.0 + 0.59}]
+    rect metal1 [expr {$x - 0.1}] [expr {$ys - 0.08}] [expr {$x + 1.1}] [expr {$ys + 0.08}]
+    set x [expr {$x + 1.0}]
+  }
+  set last_w $w
+  return $x
+}
+
 # A FET from the kit generator with its own guard ring, the boundary's left
 # edge at x and centred on yc. Drains and sources gather on M3 bars inside
 # the device and drop once each to the tracks. The gate steps on M3 from its
@@ -119,13 +133,7 @@ proc port {net set {x -2.8}} {
 # top side joins the two rings. Returns the right edge.
 
 proc fet {type name x yc w l nf g d s set dir} {
-  global last_w
-  if {$x > 0} {
-    set ys [expr {$yc + min($w, $last_w) / 2.0 + 0.59}]
-    rect metal1 [expr {$x - 0.1}] [expr {$ys - 0.08}] [expr {$x + 1.1}] [expr {$ys + 0.08}]
-    set x [expr {$x + 1.0}]
-  }
-  set last_w $w
+  set x [ring_strap $x $yc $w]
   set p  [expr {$l + 0.38}]
   set bw [expr {$nf * $p + 1.02}]
   set bh [expr {$w + 1.18}]

@@ -22,13 +22,7 @@ load ilosa_ota1
 # Returns the right edge.
 
 proc finger_row {name x yc w l gates diffs bars sides drops set} {
-  global last_w
-  if {$x > 0} {
-    set ys [expr {$yc + min($w, $last_w) / 2.0 + 0.59}]
-    rect metal1 [expr {$x - 0.1}] [expr {$ys - 0.08}] [expr {$x + 1.1}] [expr {$ys + 0.08}]
-    set x [expr {$x + 1.0}]
-  }
-  set last_w $w
+  set x [ring_strap $x $yc $w]
   set nf [llength $gates]
   set p  [expr {$l + 0.38}]
   set bw [expr {$nf * $p + 1.02}]
