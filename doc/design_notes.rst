@@ -951,21 +951,21 @@ cell shrank from 957 × 402 µm to 946 × 326 µm, and its wiring capacitance
 from 7.03 to 5.15 pF. The table compares the couplings of the merged
 extractions, before (commit 804890c) and after, in fF.
 
-===============================  ===========  =========
-Coupling                         Before       After
-===============================  ===========  =========
-BSP to BSN                       140.0        1.5
-BSP / BSN to all clocks          74.9 / 139.4 7.8 / 7.8
-SUMP to SUMN                     183.5        22.0
-SUMP / SUMN to all clocks        136.2 / 5.1  3.0 / 3.0
-OUTP to OUTN                     262.9        13.5
-OUTP / OUTN to all clocks        138.0 / 9.3  7.1 / 7.1
-INP to INN                       130.7        0.0
-INP / INN to all clocks          133.1 / 133.1 3.0 / 3.0
-CBN to CMFB / CBP to CMFB        66.3 / 2.0   0.6 / 0.6
-SUMN to OUTN / SUMP to OUTP      43.6 / 3.0   2.7 / 2.9
-OUTN to BSP / OUTP to BSN        71.0 / 5.3   0.2 / 0.2
-===============================  ===========  =========
+===============================  =============  =========
+Coupling                         Before         After
+===============================  =============  =========
+BSP to BSN                       140.0          1.5
+BSP / BSN to all clocks          74.9 / 139.4   7.8 / 7.8
+SUMP to SUMN                     183.5          22.0
+SUMP / SUMN to all clocks        136.2 / 5.1    3.0 / 3.0
+OUTP to OUTN                     262.9          13.5
+OUTP / OUTN to all clocks        138.0 / 9.3    7.1 / 7.1
+INP to INN                       130.7          0.0
+INP / INN to all clocks          133.1 / 133.1  3.0 / 3.0
+CBN to CMFB / CBP to CMFB        66.3 / 2.0     0.6 / 0.6
+SUMN to OUTN / SUMP to OUTP      43.6 / 3.0     2.7 / 2.9
+OUTN to BSP / OUTP to BSN        71.0 / 5.3     0.2 / 0.2
+===============================  =============  =========
 
 Every partner net now carries the same total capacitance within 0.5%
 (the summing nodes 581.2 and 580.5 fF, against 631.6 and 709.8 fF
@@ -984,13 +984,13 @@ mirrored (R35). The redraw puts the pair and its dummy end fingers in one
 ring, the loads in ABBA order, and mirrors the tracks. The couplings of
 the merged extraction (fF, before and after):
 
-======================  ===========  ===========
-Coupling                Before       After
-======================  ===========  ===========
-X1 to OUTP / X2 to OUTN 8.9 / 8.9    41.5 / 41.4
-X1 to OUTN / X2 to OUTP 0.7 / 76.4   0.9 / 1.8
-X1 to X2                84.2         9.4
-======================  ===========  ===========
+=======================  ===========  ===========
+Coupling                 Before       After
+=======================  ===========  ===========
+X1 to OUTP / X2 to OUTN  8.9 / 8.9    41.5 / 41.4
+X1 to OUTN / X2 to OUTP  0.7 / 76.4   0.9 / 1.8
+X1 to X2                 84.2         9.4
+=======================  ===========  ===========
 
 The schematic draws the fixed tail as 10 µm fingers and the layout as
 wider ones. LVS compares the total width only, so the bias diode MB is
