@@ -42,8 +42,15 @@ at both slow corners, and its output common mode sits within 13 mV of VCM
 at every corner. The class-AB control costs ota1 about 0.26 mA at tt and
 adds noise, so input_noise is missed at tt and fast_cold (25.74 and
 27.46 µV) and analog_power has 0.42 mW left below its limit at tt (design
-notes sections 2.53, 2.58 and 2.59). The earlier clean-clone CI runs are
-recorded in design notes section 6.6.
+notes sections 2.53, 2.58 and 2.59). The clean-clone CI run of commit
+cf13ab7 took 87 minutes and ended SIGNOFF PASS on ilosa_ota1 and SIGNOFF
+OPEN on ilosa_int1, with pytest passing. It ended SIGNOFF FAIL on ilosa
+only because the rows vcm_accuracy and cm_offset named no input level, so
+signoff ran mod_dc once more at each corner without one and those runs
+stopped at once. The rows now take the runs at −0.5, 0.3141 and +0.5 FS,
+and no CI run was made after that change. In that CI run every other row
+was met or pending as listed, VCM sat 4.2 to 8.4 mV from the midpoint,
+and the largest output common-mode offset was 36.0 mV (fast_cold).
 
 ## 2. Results
 
@@ -65,12 +72,12 @@ view: ota1 and INT1 are extracted, the other blocks are schematics.
 | flash_threshold (project) | ≤ 15 mV | 3.75 mV | 0.75 mV | 9.75 mV | 11.25 mV | flash, nominal, schematic (E) |
 | input_noise | ≤ 25 µV | 25.74 µV, pending | 27.46 µV, pending | 23.70 µV | 23.70 µV | noise at 105 C, INT1 and ota1 extracted (B) |
 | bias_startup | 5 to 20 µA | 7.6 to 11.1 µA over the corners | 10.36 µA | | | bias_start, 10 ns and 100 µs ramps, schematic (E; fast_cold C) |
-| vcm_accuracy (project) | ≤ 10 mV | 6.7 mV | 4.2 mV | 8.3 mV | 8.3 mV | 72-period macro runs at 0.3141 FS, scratch copy of mod_dc (F) |
-| cm_offset (project) | ≤ 20 mV | 13.8 mV | 35.5 mV, pending | 23.2 mV, pending | 20.7 mV, pending | as above (F) |
-| function_typical | ≤ 0.02% FS rms | 0.0016% | | | | mod_dc at 0.3141 FS (E) |
-| dc_tracking | ≤ 1% FS | 0.0001 to 0.427% over the corners at ±0.5 FS | | | | mod_dc (E) |
-| analog_power | ≤ 10 mW | 9.58 mW at 0.3141 FS (F); 8.73 mW at ±0.5 FS (E) | | | | mod_dc at tt |
-| residual_every_corner (project) | ≤ 0.02% FS rms | 0.0016% | 0.0023% | 0.0012% | 0.0025% | mod_dc at 0.3141 FS (E) |
+| vcm_accuracy (project) | ≤ 10 mV | 6.56 mV | 4.28 mV | 8.27 mV | 8.40 mV | mod_dc, worst of −0.5, 0.3141 and +0.5 FS (G) |
+| cm_offset (project) | ≤ 20 mV | 17.8 mV | 36.0 mV, pending | 22.9 mV, pending | 20.7 mV, pending | mod_dc, as above (G) |
+| function_typical | ≤ 0.02% FS rms | 0.00093% | | | | mod_dc at 0.3141 FS (G) |
+| dc_tracking | ≤ 1% FS | 0.018% | 0.066% | 0.0064% | 0.0021% | mod_dc, worse of ±0.5 FS (G) |
+| analog_power | ≤ 10 mW | 9.57 mW at −0.5 and +0.5 FS | | | | mod_dc at tt (G) |
+| residual_every_corner (project) | ≤ 0.02% FS rms | 0.00093% | 0.0024% | 0.0013% | 0.0144% | mod_dc at 0.3141 FS (G) |
 | stage2_recovery | ≤ 40 periods | | | | 19 periods | mod_overload, make overload, outside CI (E) |
 
 The runs are these, all `signoff sim` unless the row says otherwise:
@@ -78,9 +85,12 @@ The runs are these, all `signoff sim` unless the row says otherwise:
 (B) the merged build of this change (`signoff sim signoff/ilosa.toml ota1_ac noise`);
 (C) the same build before ota1's class-AB control was merged, which these benches do not hold apart from ota1 as a bias load;
 (D) signoff run of signoff/ilosa_int1.toml on the merged build;
-(E) the clean-clone CI run of commit f8d0306, an earlier build, whose
-mod_dc figures the CI run of this build replaces (design notes section 6.6);
-(F) the scratch macro runs of design notes section 2.59 on the merged build.
+(E) the clean-clone CI run of commit f8d0306, an earlier build (design
+notes section 6.6);
+(F) the scratch macro runs of design notes section 2.59 on the merged build;
+(G) the clean-clone CI run of commit cf13ab7, whose vcm_accuracy and
+cm_offset rows signoff could not judge (section 1), read here from its
+mod_dc runs.
 ota1 and INT1 are extracted in every run that holds them.
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
@@ -162,12 +172,12 @@ section 2.42).
 
 | Figure | Value | Run |
 |---|---|---|
-| points a period | 240 to 260 | the twelve mod_dc runs of the CI run of commit f8d0306 |
-| Newton iterations a point | 4.55 to 5.25 | the same |
-| CPU minutes of a run in CI | 52.6 (tt) to 62.9 (slow_cold) | the same, twelve runs at once on eight cores; each run in design notes section 6.6 |
+| points a period | 230 to 250 | the twelve mod_dc runs of the clean-clone CI run of commit cf13ab7 |
+| Newton iterations a point | 4.74 to 5.28 | the same |
+| CPU minutes of a run in CI | 34.1 (slow_hot) to 40.1 (slow_cold) | the same, twelve runs at once on eight cores (52.6 to 62.9 in the CI run of commit f8d0306) |
 | CPU minutes of a lone run | about 43, not measured whole | 7.8 ms an iteration in a lone 48-period run of the macro at tt, times 1125 iterations a period and 288 periods |
-| restarts | 0 to 4 a run, 13 in all | the same |
-| CI time | 107 minutes | clean-clone `.ci/run` of commit f8d0306 |
+| restarts | 0 to 5 a run, 21 in all | the CI run of commit cf13ab7 |
+| CI time | 87 minutes | clean-clone `.ci/run` of commit cf13ab7 (107 minutes on commit f8d0306) |
 
 The 20 CPU minutes aimed for a lone run and the 60 minutes for CI are not
 met, and `run_time` in signoff/pending records the attempts (design notes
