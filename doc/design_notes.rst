@@ -992,10 +992,11 @@ X1 to OUTN / X2 to OUTP  0.7 / 76.4   0.9 / 1.8
 X1 to X2                 84.2         9.4
 =======================  ===========  ===========
 
-The schematic draws the fixed tail as 10 µm fingers and the layout as
-wider ones. LVS compares the total width only, so the bias diode MB is
-not a unit of the drawn tail, and the tail current differs from the
-schematic's ratio by the width effect of the finger size.
+The fixed tail MT1 is 14 fingers of 22.15 µm in the schematic and the
+layout, and the steered part MT2 is six 10 µm fingers in the schematic
+and three 20 µm ones in the layout, which LVS takes as the same total.
+Neither is drawn from units of the 10 µm bias diode MB, so the tail
+ratio carries the narrow-width effect of the finger sizes.
 
 2.52 int1_settle measured during power-up
 -----------------------------------------
@@ -1040,9 +1041,11 @@ turn. MCM at 10 µm settled slow_hot (53.4 ns) but still left 2.65% at
 slow_cold, where MCM's share follows the low bias to 0.7 of its typical
 current. MCM is now 12 µm, and the fixed tail and the loads are a tenth
 smaller (31 and 36 units, against 35 and 40), which the GBW allowed
-(40.1 against 43.0 MHz at tt, 36 MHz aimed). Small-signal runs gave no
-sign of a doublet: from 100 kHz to 10 MHz the loop gain of ota1_ac falls
-at 19.6 to 20.0 dB a decade with its phase falling monotonically.
+(40.1 against 43.0 MHz at tt, 36 MHz aimed). On the first cut (MCM 7 µm, ota1_ac at
+tt, INT1 of the second build extracted) the loop gain fell at 19.6 to
+20.0 dB a decade from 100 kHz to 10 MHz with its phase falling
+monotonically, so no doublet showed there; the final sizes were not
+swept that way.
 
 The table gives ota1_ac in the macro's configuration (INT1 and ota1
 extracted, signoff sim on the merged build) and int1_settle at the slow
