@@ -407,6 +407,12 @@ covers it.
        track order (design notes section 2.51). The locked gain row
        names all four corners.
      - ota1_dc_gain in signoff/ilosa_ota1.toml at every corner and seed.
+   * - F1
+     - At slow_cold INT2 and INT4 leave large φ2 steps unsettled, so the
+       transistor modulator misses 78 dB SNDR; no bench settles them.
+     - high
+     - Not made; stated in the README and the pending list.
+     - sndr_held and sndr_injected, pending.
 
 5. Findings of the review of the revised plan
 =============================================

@@ -1,12 +1,14 @@
 # Ilosa
 
 Ilosa is a 3.3 V fully differential switched-capacitor MASH 2-2 sigma-delta
-modulator hard macro on IHP SG13G2. It samples at 6.4 MHz and resolves a
-200 kHz band (OSR 16) for 78 dB SNDR. Stage 1 is a second-order loop with a
-one-bit comparator, and stage 2 is a second-order loop with a 3-bit flash, a
-unit-capacitor DAC and a resonator. A digital noise-cancellation filter (NCF)
-combines both decision streams, and its stage-2 coefficient carries a 7-bit
-trim code that matches it to the analog interstage gain of each die.
+modulator hard macro on IHP SG13G2. It samples at 6.4 MHz and is designed
+to resolve a 200 kHz band (OSR 16) for 78 dB SNDR; on transistors it fails
+78 dB SNDR at slow_cold, because INT2 and INT4 do not settle within φ2 on
+their large steps there. Stage 1 is a second-order loop with a one-bit
+comparator, and stage 2 is a second-order loop with a 3-bit flash, a
+unit-capacitor DAC and a resonator. A digital noise-cancellation filter
+(NCF) combines both decision streams, and its stage-2 coefficient carries a
+7-bit trim code that matches it to the analog interstage gain of each die.
 
 The analog core uses sg13_hv MOS, cap_cmim and rppd on VDDA. The phase
 generator uses sg13g2_stdcell on VDDD (1.2 V), with hv level shifters up to
@@ -91,6 +93,10 @@ notes section 6.6);
 (G) the clean-clone CI run of commit cf13ab7, whose vcm_accuracy and
 cm_offset rows signoff could not judge (section 1), read here from its
 mod_dc runs.
+(H) `signoff sim signoff/ilosa.toml mod_dc` on commit 8fc812f at tt
+(−0.5, 0.3141 and +0.5 FS) and at slow_cold (+0.5 FS), whose waveform
+tables were read for the reference currents of section 3 and for the
+settling of design notes section 8.
 ota1 and INT1 are extracted in every run that holds them.
 
 The rows of the model (residuals, SNDR, interstage gain, swing, agreement)
@@ -114,10 +120,15 @@ The macro `ilosa` in `spice/ilosa.spice` has the following ports.
 |---|---|---|---|
 | VDDA, VDDD, VSS | supply | | 3.3 V analog (3.0 to 3.6 V), 1.2 V logic, common ground |
 | VINP, VINN | input | VDDA | differential input around VCM, 2 Vpp differential full scale |
-| VREFP, VREFN | input | VDDA | 2.15 V and 1.15 V |
+| VREFP, VREFN | input | VDDA | 2.15 V and 1.15 V. At tt 173.6 to 175.9 µA DC flow into VREFP and 176.6 to 179.1 µA out of VREFN, and at slow_cold and +0.5 FS 165.0 and 167.5 µA (mod_dc, mean over the record, run H of section 2). The documented figures hold with a 1 Ω source and 1 nF at each pin, as mod_dc drives them; the full scale falls with the source resistance. |
 | VCM | output | VDDA | reference midpoint for the input driver |
 | CLK, RST_N | input | VDDD | 6.4 MHz clock, 50% duty; reset active low |
 | Y1, Y2T[6:0] | output | VDDD | decisions, valid from 15 ns after CLK rises to the next rise |
+
+For the documented figures RST_N is held low, with CLK running, for the
+first 24 clock periods (3.79 µs) from the start of a 1 µs ramp of the
+supplies and references, that is for 2.79 µs (about 18 periods) after they
+reach their levels; no shorter hold has been run on this build.
 
 The NCF (`rtl/ilosa_ncf.sv`) registers y1 and y2t[6:0] on the falling edge
 of clk and gives dout[23:0] in two's complement, 1 FS = 2^17.
