@@ -1817,18 +1817,18 @@ acted on.
 - At slow_cold INT2 and INT4 do not finish their large φ2 steps, so on
   transistors the modulator fails 78 dB SNDR there. At the start of φ2
   the reference half of Cs2 pulls INT2's summing node below its virtual
-  ground and ota2 slews; x2 is still moving when φ2 ends. INT4 does the
-  same on its largest steps. In the mod_dc run at slow_cold and +0.5 FS
+  ground (seen outside the project's runs) and ota2 slews; x2 is still
+  moving at the rising CLK edge at the end of φ2. INT4 does the same on its
+  largest steps. In the mod_dc run at slow_cold and +0.5 FS
   (run H of the README, waveform table read at each rising CLK edge and
   10 ns before it) x2 changes by up to 102 mV over those 10 ns, by more
   than 10 mV in 52 of the 256 periods, and x4 by up to 112 mV, in 100
   periods; at tt the three runs give at most 0.35 mV on x2 and 5.8 mV on
   x4, and x1 moves by at most 0.13 mV at either corner. x2's output
   common mode falls to 274 mV below VCM within φ2 at slow_cold and to
-  247 mV at tt (+0.5 FS runs); INT2's summing node was not read in a
-  project run. No bench of the project settles INT2 or INT4
-  (int1_settle and int3_settle hold INT1 and INT3), dc_tracking
-  reads the Hann mean, which this error does not move, and
+  247 mV at tt (+0.5 FS runs). No bench of the project settles INT2 or
+  INT4 (int1_settle and int3_settle hold INT1 and INT3), dc_tracking reads
+  the Hann mean, which this error does not move, and
   residual_every_corner passes at slow_cold with 0.0144% FS, 15 times the
   0.00093% FS of tt (run G of the README). No fix has been made.
 

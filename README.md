@@ -125,10 +125,10 @@ The macro `ilosa` in `spice/ilosa.spice` has the following ports.
 | CLK, RST_N | input | VDDD | 6.4 MHz clock, 50% duty; reset active low |
 | Y1, Y2T[6:0] | output | VDDD | decisions, valid from 15 ns after CLK rises to the next rise |
 
-For the documented figures RST_N is held low, with CLK running, for the
-first 24 clock periods (3.79 µs) from the start of a 1 µs ramp of the
-supplies and references, that is for 2.79 µs (about 18 periods) after they
-reach their levels; no shorter hold has been run on this build.
+For the documented figures RST_N is held low, with CLK running, for
+3.79 µs (24¼ clock periods) from the start of a 1 µs ramp of the supplies
+and references, that is for 2.79 µs (about 18 periods) after they reach
+their levels; no shorter hold has been run on this build.
 
 The NCF (`rtl/ilosa_ncf.sv`) registers y1 and y2t[6:0] on the falling edge
 of clk and gives dout[23:0] in two's complement, 1 FS = 2^17.
